@@ -1,0 +1,25 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/caycol.toml
+
+.PHONY: read test unit logic signoff pending
+
+read:
+	$(SIGNOFF) sim $(CONFIG) read --corner tt
+
+# signoff exits 0 only on SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way
+test: unit logic
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+logic:
+	bash tests/logic/run.sh
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending

@@ -1,0 +1,50 @@
+.subckt cds_stage col inn out phr phs vdda vssa
+* CLOCK DRIVERS
+* each phase is buffered twice so that the NMOS and PMOS gates of its switch see edges of equal
+* strength; the first inverter gives the PMOS gate, the second the NMOS gate
+xphr_p1 phr_b phr vdda vdda sg13_hv_pmos w=1.0u l=0.45u
+xphr_n1 phr_b phr vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xphr_p2 phr_t phr_b vdda vdda sg13_hv_pmos w=2.0u l=0.45u  ; drives the S_rst dummy as well
+xphr_n2 phr_t phr_b vssa vssa sg13_hv_nmos w=1.0u l=0.45u
+xphs_p1 phs_b phs vdda vdda sg13_hv_pmos w=1.0u l=0.45u
+xphs_n1 phs_b phs vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+xphs_p2 phs_t phs_b vdda vdda sg13_hv_pmos w=1.0u l=0.45u
+xphs_n2 phs_t phs_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+
+* S_IN
+* the column runs 0.6 to 1.3 V, so the NMOS half carries the switch; the PMOS half only trims
+* the channel charge that changes with the column level
+xsin_n col phs_t left vssa sg13_hv_nmos w=1.0u l=0.45u
+xsin_p col phs_b left vdda sg13_hv_pmos w=1.0u l=0.4u
+
+* S_RST
+* at vref = 2.5 V the NMOS half has under 1 V of drive, so S_rst is in effect a PMOS switch; it is
+* sized for under 1.5 kOhm at ss_cold because it sits inside the reset-phase loop
+xsrst_p inn phr_b out vdda sg13_hv_pmos w=5.0u l=0.4u
+xsrst_n inn phr_t out vssa sg13_hv_nmos w=1.0u l=0.45u
+
+* Half-size PMOS dummy on the island: it takes back most of the channel charge that the S_rst
+* PMOS releases onto inn when phr falls, which would otherwise be a large systematic dark offset.
+xdummy inn phr_t inn vdda sg13_hv_pmos w=2.5u l=0.4u
+
+* CAPACITORS
+* 250 fF unit, 12.88 um square at 1.5 fF/um2 plus fringe; top plates on the island, bottom plates on
+* the driven nodes
+xcs1 inn left cap_cmim w=12.88u l=12.88u
+xcs2 inn left cap_cmim w=12.88u l=12.88u
+xcs3 inn left cap_cmim w=12.88u l=12.88u
+xcs4 inn left cap_cmim w=12.88u l=12.88u
+xcf inn out cap_cmim w=12.88u l=12.88u
+
+* WIRING
+* bottom plate to substrate about 0.01 fF/um2 under each 166 um2 unit; island and output straps
+* about 30 um and 50 um of Metal2 at 0.1 fF/um
+xwire_left left vssa cparasitic c=8f
+xwire_cf out vssa cparasitic c=2f
+xwire_inn inn vssa cparasitic c=3f
+xwire_out out vssa cparasitic c=5f
+xwire_phr phr_b vssa cparasitic c=2f
+xwire_phrt phr_t vssa cparasitic c=2f
+xwire_phs phs_b vssa cparasitic c=2f
+xwire_phst phs_t vssa cparasitic c=2f
+.ends cds_stage

@@ -1,0 +1,167 @@
+import math
+import os
+
+import numpy as np
+
+
+def _finite_array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _finite_number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number") from error
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is NaN or infinite")
+    return number
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file holding `columns` vectors against one scale.
+
+    ngspice writes each vector as a scale and value pair, so a row has
+    2 x columns numbers (t v1 t v2 ...). Every scale column must repeat the
+    first. Returns the scale and a tuple of the value vectors.
+    """
+    if not isinstance(columns, int) or columns < 1:
+        raise ValueError("columns must be a positive integer")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            tokens = line.split()
+            if not tokens:
+                continue
+            if len(tokens) != 2 * columns:
+                raise ValueError(f"{path}:{number}: {len(tokens)} columns, expected {2 * columns}")
+            try:
+                row = [float(token) for token in tokens]
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: non-numeric token") from error
+            if not all(math.isfinite(value) for value in row):
+                raise ValueError(f"{path}:{number}: NaN or infinite value")
+            rows.append(row)
+
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    data = np.array(rows)
+    scale = data[:, 0]
+    for index in range(1, columns):
+        if not np.array_equal(data[:, 2 * index], scale):
+            raise ValueError(f"{path}: scale of vector {index + 1} differs from the first")
+    return scale, tuple(data[:, 2 * index + 1] for index in range(columns))
+
+
+def settle_time(t, v, t_start, t_ref, band):
+    """Settling time of v, measured from t_start.
+
+    The final value is v interpolated at t_ref, and only the part of v
+    between t_start and t_ref counts, with both ends interpolated. The result
+    is the last instant at which v enters final +- band from outside,
+    interpolated linearly on the band edge, less t_start. It is 0 when v stays
+    in the band over the whole window.
+
+    Raises ValueError when t and v differ in length or hold NaN, t is not
+    strictly increasing, t_start or t_ref lies outside the data or
+    t_start >= t_ref, band is not positive, fewer than 3 samples lie in the
+    window, or the last sample at or before t_ref is outside the band
+    (v does not reach the band within the data).
+    """
+    t = _finite_array(t, "t")
+    v = _finite_array(v, "v")
+    t_start = _finite_number(t_start, "t_start")
+    t_ref = _finite_number(t_ref, "t_ref")
+    band = _finite_number(band, "band")
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if t.size < 3:
+        raise ValueError("fewer than 3 samples")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    if band <= 0:
+        raise ValueError("band must be positive")
+    if not t[0] <= t_start < t_ref <= t[-1]:
+        raise ValueError("need t[0] <= t_start < t_ref <= t[-1]")
+
+    inside = (t >= t_start) & (t <= t_ref)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("fewer than 3 samples between t_start and t_ref")
+
+    final = np.interp(t_ref, t, v)
+    window_t = np.concatenate(([t_start], t[inside], [t_ref]))
+    window_v = np.concatenate(([np.interp(t_start, t, v)], v[inside], [final]))
+    deviation = window_v - final
+    outside = np.abs(deviation) > band
+
+    if outside[-2]:
+        raise ValueError("v does not reach the band before t_ref")
+    if not np.any(outside):
+        return 0.0
+
+    last = np.flatnonzero(outside)[-1]
+    edge = math.copysign(band, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    crossing = window_t[last] + fraction * (window_t[last + 1] - window_t[last])
+    return float(crossing - t_start)
+
+
+def ripple_error(d0, d90, d180, d270):
+    """Ripple error from the held-output changes at ripple phases 0, 90, 180 and 270 degrees.
+
+    The changes follow K cos(phi - phi0) + mean, so the worst of the four can
+    read K/sqrt(2). The error is the fitted amplitude K plus the magnitude of
+    the mean.
+    """
+    d0, d90, d180, d270 = (_finite_number(value, name) for value, name in
+                           ((d0, "d0"), (d90, "d90"), (d180, "d180"), (d270, "d270")))
+    amplitude = math.hypot((d0 - d180) / 2, (d90 - d270) / 2)
+    mean = (d0 + d90 + d180 + d270) / 4
+    return amplitude + abs(mean)
+
+
+def rejection_db(ripple_amplitude, error):
+    """Rejection in dB of a ripple amplitude that leaves the given error."""
+    ripple_amplitude = _finite_number(ripple_amplitude, "ripple_amplitude")
+    error = _finite_number(error, "error")
+    if ripple_amplitude <= 0 or error <= 0:
+        raise ValueError("ripple amplitude and error must be positive")
+    return 20 * math.log10(ripple_amplitude / error)
+
+
+def inl_pct(x, y, span):
+    """Worst deviation of y from its least-squares line, referred to x, in percent of span.
+
+    The deviation is divided by the magnitude of the fitted slope, so the
+    result is positive for either sign of gain.
+    """
+    x = _finite_array(x, "x")
+    y = _finite_array(y, "y")
+    span = _finite_number(span, "span")
+    if x.size != y.size:
+        raise ValueError("x and y differ in length")
+    if x.size < 3:
+        raise ValueError("fewer than 3 points")
+    if span <= 0:
+        raise ValueError("span must be positive")
+    if np.ptp(x) == 0:
+        raise ValueError("x holds a single value")
+
+    slope, intercept = np.polyfit(x, y, 1)
+    # A flat y fits to a slope of rounding size rather than exactly 0.
+    if abs(slope) * np.ptp(x) <= 1e-12 * max(np.max(np.abs(y)), np.finfo(float).tiny):
+        raise ValueError("fitted slope is zero")
+    deviation = y - (intercept + slope * x)
+    return float(100 * np.max(np.abs(deviation)) / abs(slope) / span)
