@@ -2,10 +2,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 
-.PHONY: read test unit logic signoff pending
+.PHONY: read shutter test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
+
+shutter:
+	$(SIGNOFF) sim $(CONFIG) shutter --corner tt
 
 # signoff exits 0 only on SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way
 test: unit logic

@@ -12,8 +12,10 @@
 * ROW DRIVERS
 * rs and rst swing 0 to vrow, phr and phs 0 to vdd, every row alike. rs, phr and phs are high at the
 * operating point, and rst also until t_init, so the first row starts from a reset, settled column.
-.subckt row_drivers rs rst phr phs vref vssa
-vrs rs_src vssa pulse({vrow} 0 {t_rs} {edge_row} {edge_row} {t_row - t_rs - edge_row} {t_row})
+* With rs_first = 0, rs stays low through row 0, as for a shutter reset while another row reads.
+.subckt row_drivers rs rst phr phs vref vssa rs_first=1
+vrs rs_row vssa pulse({vrow} 0 {t_rs} {edge_row} {edge_row} {t_row - t_rs - edge_row} {t_row})
+vrs_first rs_src rs_row pwl(0 {vrow*(rs_first - 1)} {t_rs} {vrow*(rs_first - 1)} {t_rs + edge_row} 0)
 rrs rs_src rs {r_row}
 vrst rst_row vssa pulse(0 {vrow} {t_rst} {edge_row} {edge_row} {w_rst - edge_row} {t_row})
 vrst_init rst_src rst_row pwl(0 {vrow} {t_init} {vrow} {t_init + edge_row} 0)

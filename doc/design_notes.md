@@ -1,0 +1,96 @@
+# Design notes
+
+Each design failure met so far, with its cause and its fix. Figures name the run that showed them.
+
+## Photodiode dark current from the kit's dantenna
+
+The first read bench used the kit's dantenna (l = w = 5 um) as the photodiode. The photodiode
+drooped about 12 mV/us after each reset, the column ramped through the reset sample, and a dark
+read gave 50 mV of column difference (read bench, tt, schematic, first bench version). A DC run of
+the diode alone at 2.25 V of reverse bias gives 213 pA at 27 C and 720 pA at 85 C. The model's
+breakdown (bv = 11.64 V, nbv = 48.9) is applied by ngspice over the whole reverse range, so the
+antenna diode leaks about 8 pA/um2 far below breakdown.
+
+Fix: the photodiode is the n+ to substrate junction of an off HV NMOS with the same 25 um2
+(benches/photodiode.spice). The kit's MOS junction model gives 15 fA at 27 C, 0.24 pA at 85 C and
+16 fF, against the dantenna's 15.6 fF. The change was reviewed (R11, R12 in design_review.rst).
+
+## Leak through gmin on the floating photodiode
+
+With the new junction the photodiode still drooped 0.22 mV/us, which put a 1.3 mV dark signal on
+the column (trim bench, tt). The cause is ngspice's default gmin of 1 pS across each junction:
+2.25 V on two junctions is 4.5 pA, three hundred times the junction's own leakage.
+
+Fix: gmin = 1e-15 in the [spice] options of signoff/caycol.toml. The droop is now under 1 uV per
+row.
+
+## First row after the operating point
+
+The first dark read after the operating point was 2.4 mV (column) away from the later ones. At the
+operating point rs, phr and phs were low, so pd floated near 0.4 V and the column sat at 0 V. The
+first reset then had to pull the column up by 1.3 V within the 0.2 us pulse, the column was still
+moving when rst fell, and the follower's gate coupling left pd 1.8 mV high. An `.ic` on pd was
+ignored by the transient that the control block starts.
+
+Fix: in benches/row.spice, rs, phr and phs start high at the operating point and rst stays high
+until 1 us, so the first row starts from a reset pixel and a settled column.
+
+## Read noise hand check
+
+The noise bench (benches/noise.spice) cannot simulate the clocked circuit, because ngspice has no
+periodic noise analysis and its devices are silent in transient. It runs .noise on three static
+switch configurations and adds the computed kTC of each sampling event, so its figure is an
+estimate. Charge conservation on the island gives the held output as
+
+    out = vref + a3 e(hold) + a2 e(phs) - a1 e(phr) - (Cs/Cf) (Vrst - Vsig)
+    a1 = (Cs + Cp)/Cf,  a2 = Cs/Cf,  a3 = (Cf + Cp)/Cf
+
+where e is the OTA's input noise at each instant. S_in stays closed across the phr edge, so its
+noise on Cs is frozen into the island at phr and again at phs, like the column's. Above 50 kHz the
+three instants are taken as uncorrelated and the terms add in power. Below 50 kHz the bench weights
+the spectra with the exact phases, which gives 1 at 0 Hz (the OTA offset at out).
+
+We check each term by hand at 85 C (kT = 4.94e-21 J) with Cs = 1.0 pF, Cf = 0.25 pF, Cp = 44 fF
+and a column of 2.0 pF. The OTA terms use a single pole with Gm = 63 uS, an excess noise factor of
+4 and a unity-gain frequency of 10 MHz, which gives 35 nV/rtHz and 140 uV rms in unity gain. All
+figures are referred to the column line, and the bench figures come from the schematic at ss_hot.
+
+| term | hand formula | hand (uV) | bench (uV) | budget (uV) |
+|---|---|---|---|---|
+| OTA frozen at phr | 140 (Cs + Cp)/Cs | 147 | 189 | 190 |
+| OTA frozen at phs | 140 sqrt(Cf/(Cs + Cf + Cp)) | 62 | 91 | none |
+| island kTC | sqrt(kT (Cs + Cf + Cp))/Cs | 80 | 76 | 70 |
+| S_in kTC, two samples | sqrt(2 kT Cs Ccol/(Cs + Ccol))/Cs | 81 | 77 | 55 (one sample) |
+| column, two samples | sqrt(2 kT/Ccol), before the devices' excess noise | 70 | 127 | 55 |
+| hold, Cs in series with its floating plate | 140 sqrt((Cf + Cp + 12 fF)/Cf)/4 | 39 | 51 | 45 |
+| slow noise below 50 kHz | | | 31 | 30 |
+| total | | 239 with the bench's column | 274 | 225 |
+
+The kTC terms agree within the unit capacitance, which is about 275 fF at wcs. The island figure
+treats col and out as AC grounds, so it errs high. The OTA terms are 30% to 45% above the
+single-pole estimate. The island density at typical is 38 nV/rtHz against 32 nV/rtHz by hand, and
+the mirror load and the degeneration devices give 45% of the reset-phase island power while the
+input pair gives 7%, so the OTA's excess noise factor is nearer 5.5 than 4. The column term is
+measured with S_in open, where only the 2 pF wire loads the follower, which is pessimistic by
+about 20% in rms against the 3 pF seen at the samples. At typical the follower gives 55% of the column
+power, the load sink 14% and the ibias diode through vbn 12%.
+
+The estimate is 254 uV at tt and 274 uV at ss_hot against the specification's 300 uV. Two terms
+that the budget does not carry (the OTA noise frozen at phs and the S_in sample at phr) are
+included. Moving the top of the band from 1 GHz to 100 MHz or 10 GHz changes the tt figure to
+251 or 260 uV. Before the figures were trusted, the nulling rppd was seen to make noise in .noise
+(44 uV of the 193 uV island total in the reset configuration at tt). The bench itself checks that
+each fully-on switch adds positive channel noise and that the open-island operating points sit at
+the dark level, and it withholds read_noise_uv when a check fails.
+
+## Row-to-row memory from the charge tolerance
+
+With the real trim DAC the trim bench gave an LSB of 0.47 mV between the rows at codes 15 and 16,
+against 1.47 mV when the same codes were read in the order 16, 15, 16, 15 (trim bench, tt). Reads
+at one code after a large code step swung by up to 0.6 mV (column) for three rows. Tightening
+reltol to 1e-5 moved the error without removing it, while chgtol = 1e-16 (ngspice's default is
+1e-14 C) brought the three reads after a step within 10 uV of each other. The error came from the
+truncation control on the floating island and Cs plates, not from the circuit.
+
+Fix: chgtol = 1e-16 in the [spice] options of signoff/caycol.toml, at no cost in CPU time. The LSB
+now reads 1.39 mV at tt.
