@@ -23,9 +23,10 @@ xsin_p col phs_b left vdda sg13_hv_pmos w=1.0u l=0.4u
 xsrst_p inn phr_b out vdda sg13_hv_pmos w=5.0u l=0.4u
 xsrst_n inn phr_t out vssa sg13_hv_nmos w=1.0u l=0.45u
 
-* Half-size PMOS dummy on the island: it takes back most of the channel charge that the S_rst
-* PMOS releases onto inn when phr falls, which would otherwise be a large systematic dark offset.
-xdummy inn phr_t inn vdda sg13_hv_pmos w=2.5u l=0.4u
+* PMOS dummy on the island, turned on as S_rst opens. Its width was set by the trim bench so that
+* it cancels the S_rst charge, the NMOS half's and the S_in pedestal together; the usual half-size
+* dummy (2.5 um) left +5 mV at the column and cost 5 mV of trim range.
+xdummy inn phr_t inn vdda sg13_hv_pmos w=1.2u l=0.4u
 
 * CAPACITORS
 * 250 fF unit, 12.88 um square at 1.5 fF/um2 plus fringe; top plates on the island, bottom plates on

@@ -94,3 +94,15 @@ truncation control on the floating island and Cs plates, not from the circuit.
 
 Fix: chgtol = 1e-16 in the [spice] options of signoff/caycol.toml, at no cost in CPU time. The LSB
 now reads 1.39 mV at tt.
+
+## Systematic dark offset took the trim range at ff_cold
+
+With the half-size S_rst dummy (2.5 um) the dark level at code 16 sat 4.9 mV (column) above vref
+at tt and 5.4 mV at ff_cold, so the span towards code 0, measured from zero offset, was 14.3 mV at
+ff_cold against the 15 mV row (trim bench, ff_cold). The S_rst PMOS is not the only source of
+charge on the island: the NMOS half of S_rst and the S_in pedestal (6.4 mV at the output) add to
+it, so the half-size rule over-compensates. The offset moves about 3.5 mV (column) per um of dummy
+width.
+
+Fix: the dummy is 1.2 um wide. The mid-code dark level is now 0.2 to 0.7 mV at the four corners
+and the smaller span is 19.4 mV at ff_cold.
