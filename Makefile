@@ -2,13 +2,17 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 
-.PHONY: read shutter test unit logic signoff pending
+.PHONY: read shutter plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
 shutter:
 	$(SIGNOFF) sim $(CONFIG) shutter --corner tt
+
+# doc/read_tt.png is generated here from the read bench's waveforms
+plots: read
+	$(PYTHON) scripts/plot_read.py build/signoff/caycol.sim.read/spec/read/tt/read_waveforms.dat doc/read_tt.png
 
 # signoff exits 0 only on SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way
 test: unit logic

@@ -106,3 +106,21 @@ width.
 
 Fix: the dummy is 1.2 um wide. The mid-code dark level is now 0.2 to 0.7 mV at the four corners
 and the smaller span is 19.4 mV at ff_cold.
+
+## Figures against the plan's budgets
+
+The schematic at tt lands near the plan's budgets for swing, gain, power, ripple, trim and phase
+margin (README). Three figures are far from their budgets.
+- Settling is 0.58 us at tt and 0.94 us at ss_hot against a budgeted 1.3 us. The budget took
+  7.5 time constants of 110 ns, while the amplify-phase loop closes at about 1.8 MHz with 88 deg
+  of margin (stab bench, tt), so the linear part settles in about 0.3 us after the slew.
+- INL is 0.002% at tt against a budgeted 0.1%. The budget assumed the gain error to change over
+  the swing as much as the 1% loop-gain error itself, but the OTA keeps 80 dB of open-loop gain
+  at out = 0.5 V and 84 dB at 2.5 V (doc/ota_design.md), so the gain error stays near 0.02% and
+  changes far less over the swing.
+- Read noise is 269 uV at tt and 288 uV at ss_hot against a budgeted 225 uV. The bench carries two
+  terms that the budget leaves out (the OTA noise frozen at phs and the S_in sample at phr), the
+  column term is taken with only the 2 pF wire on the follower, and the OTA's excess noise factor
+  is 4.1 from channel noise alone (5.1 with flicker at 1 MHz) against the plan's 4. The row keeps
+  4% of margin at ss_hot, so any further OTA noise needs a look at the mirror and degeneration
+  devices, which give 45% of the reset-phase island power.
