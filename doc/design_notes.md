@@ -111,13 +111,14 @@ and the smaller span is 19.4 mV at ff_cold.
 
 The schematic at tt lands near the plan's budgets for swing, gain, power, ripple, trim and phase
 margin (README). Three figures are far from their budgets.
-- Settling is 0.58 us at tt and 0.94 us at ss_hot against a budgeted 1.3 us. The budget took
-  7.5 time constants of 110 ns, while the amplify-phase loop closes at about 1.8 MHz with 88 deg
-  of margin (stab bench, tt), so the linear part settles in about 0.3 us after the slew.
+- Settling is 0.58 us at tt and 0.94 us at ss_hot against a budgeted 1.3 us at ss_hot. The
+  amplify-phase loop closes at 1.8 MHz at tt (stab bench), a time constant of 87 ns, so the 2 mV
+  band takes about 0.6 us. The budget added the 0.2 us reset pulse and 0.25 us of slew to 7.5 time
+  constants of 110 ns in series, while the output follows the column during the reset pulse.
 - INL is 0.002% at tt against a budgeted 0.1%. The budget assumed the gain error to change over
   the swing as much as the 1% loop-gain error itself, but the OTA keeps 80 dB of open-loop gain
-  at out = 0.5 V and 84 dB at 2.5 V (doc/ota_design.md), so the gain error stays near 0.02% and
-  changes far less over the swing.
+  at out = 0.5 V and 84 dB at 2.5 V (doc/ota_design.md). The gain reads 3.9995 (read bench, tt), so
+  the loop-gain error is near 0.01% and changes far less over the swing.
 - Read noise is 269 uV at tt and 288 uV at ss_hot against a budgeted 225 uV. The bench carries two
   terms that the budget leaves out (the OTA noise frozen at phs and the S_in sample at phr), the
   column term is taken with only the 2 pF wire on the follower, and the OTA's excess noise factor
