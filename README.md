@@ -47,9 +47,9 @@ figures come from the 20 fixed-seed mismatch samples of that bench.
 | INL, share of the 0.5 V swing | at most 0.2% | 0.0022% | inl |
 | read noise, column-referred (estimate) | at most 300 uV rms | 269 uV | noise |
 | trim span below zero offset | at least 15 mV | 22.2 mV | trim |
-| trim span above zero offset | at least 15 mV | 21.5 mV | trim |
-| dark offset after trim, worst of 20 samples | at most 1.5 mV | 0.73 mV | offset |
-| dark offset before trim, sigma of 20 samples | at most 4 mV (stretch) | 0.82 mV | offset |
+| trim span above zero offset | at least 15 mV | 21.4 mV | trim |
+| dark offset after trim, worst of 20 samples | at most 1.5 mV | 0.78 mV | offset |
+| dark offset before trim, sigma of 20 samples | at most 4 mV (stretch) | 0.83 mV | offset |
 | phase margin, amplify phase | at least 60 deg | 87.7 deg | stab |
 | phase margin, reset phase | at least 45 deg | 58.1 deg | stab |
 | model against transistors, dark and full | at most 2 mV | not built | model |

@@ -54,8 +54,8 @@ for 2.4 us gives 0.5 V at the column).
 
 ## Trim
 
-The trim code moves the dark level by 1.38 mV per code referred to the column (tt), upwards with
-the code. From zero dark offset the range reaches 22.2 mV down (code 0) and 21.5 mV up (code 31)
+The trim code moves the dark level by 1.41 mV per code referred to the column (tt), upwards with
+the code. From zero dark offset the range reaches 22.2 mV down (code 0) and 21.4 mV up (code 31)
 at tt, and at least 19.4 mV each way at every corner of the schematic runs. The production
 procedure (rtl/trim_engine.sv) reads the dark output at codes 8, 16 and 24, fits a line and takes
 the nearest code. It rejects the part on a missing reading, a slope of the wrong sign or outside
