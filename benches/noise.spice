@@ -213,6 +213,7 @@ let noise_flicker_uv = 1e6*sqrt(slow_pow)
 let read_noise_uv = sqrt(noise_reset_uv^2 + noise_amplify_uv^2 + noise_island_ktc_uv^2 + noise_sin_ktc_uv^2 + noise_column_uv^2 + noise_hold_uv^2 + noise_flicker_uv^2)
 let cp_ff = 1e15*cp
 print noise_reset_uv noise_amplify_uv noise_island_ktc_uv noise_sin_ktc_uv noise_column_uv noise_hold_uv noise_flicker_uv cp_ff
+echo "read noise: an estimate from .noise of static switch states plus computed sampling kTC"
 if $checks_ok
   print read_noise_uv
 else

@@ -83,7 +83,8 @@ print swing_v gain col_signal_v out_dark_v out_full_v col_dark_v pedestal_mv pow
 * the post script finds settle_us from the full read, from the rst edge to 20 ns before phs opens
 let t_start = t2 + t_rst_c + edge_row_c / 2
 let t_end = b2
-echo "settle_window $&t_start $&t_end" > settle_window.txt
+echo "# t_start t_end" > settle_window.txt
+echo "$&t_start $&t_end" >> settle_window.txt
 wrdata settle_out.dat v(out)
 wrdata read_waveforms.dat v(col) v(out)
 .endc

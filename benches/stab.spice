@@ -1,4 +1,5 @@
 caycol stab: loop gain of the reset and amplify configurations
+.include row.spice
 
 * Each loop is broken at the OTA's inverting gate by Middlebrook's double injection, so the gate
 * keeps its own load and the DC point stays closed.
@@ -6,7 +7,7 @@ caycol stab: loop gain of the reset and amplify configurations
 * SUPPLIES
 vdd vdda 0 {vdd}
 vref_src vref_s 0 {vref}
-rref vref_s vref 200
+rref vref_s vref {r_ref}
 vcode_high code_high 0 {vdd}
 vcode_low code_low 0 0
 
@@ -17,15 +18,15 @@ xota_r vref inj_r out_r tdp_r tdn_r ibias_r vbn_r vbc_r vdda 0 ota
 xtrim_r code_high code_low code_low code_low code_low vbn_r vbc_r tdp_r tdn_r vdda 0 trim_dac
 xcds_r col_r ret_r out_r phr_r phs_r vdda 0 cds_stage
 xload_r col_r vbn_r vbc_r 0 col_load
-rphr_r code_high phr_r 1k
-rphs_r code_high phs_r 1k
+rphr_r code_high phr_r {r_clk}
+rphs_r code_high phs_r {r_clk}
 vinj_r inj_r ret_r dc 0 ac 0
 iinj_r 0 ret_r dc 0 ac 0
 
 * pixel follower as 5 kOhm from the dark column level, column wire 2 pF
 vpix_r pix_r 0 1.3
 rpix_r pix_r col_r 5k
-xwire_r col_r 0 cparasitic c=2p
+xwire_r col_r 0 cparasitic c={c_col}
 xnext_r out_r 0 cap_cmim w=36.5u l=36.5u
 
 * AMPLIFY CONFIGURATION
@@ -38,15 +39,15 @@ xota_a vref inj_a out_a tdp_a tdn_a ibias_a vbn_a vbc_a vdda 0 ota
 xtrim_a code_high code_low code_low code_low code_low vbn_a vbc_a tdp_a tdn_a vdda 0 trim_dac
 xcds_a col_a ret_a out_a phr_a phs_a vdda 0 cds_stage
 xload_a col_a vbn_a vbc_a 0 col_load
-rphr_a code_low phr_a 1k
-rphs_a code_high phs_a 1k
+rphr_a code_low phr_a {r_clk}
+rphs_a code_high phs_a {r_clk}
 rdc_a out_a ret_a 1g
 vinj_a inj_a ret_a dc 0 ac 0
 iinj_a 0 ret_a dc 0 ac 0
 
 vpix_a pix_a 0 1.3
 rpix_a pix_a col_a 5k
-xwire_a col_a 0 cparasitic c=2p
+xwire_a col_a 0 cparasitic c={c_col}
 xnext_a out_a 0 cap_cmim w=36.5u l=36.5u
 
 .control

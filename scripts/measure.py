@@ -1,5 +1,7 @@
 import math
 import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -165,3 +167,36 @@ def inl_pct(x, y, span):
         raise ValueError("fitted slope is zero")
     deviation = y - (intercept + slope * x)
     return float(100 * np.max(np.abs(deviation)) / abs(slope) / span)
+
+
+def read_table(path, columns):
+    """Read a whitespace table of `columns` numbers a row, skipping blank and '#' lines.
+
+    Returns a list of rows of floats. Raises ValueError on a missing file, a
+    row of another length, or a token that is not a finite number.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    rows = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise ValueError(f"{path}: {len(fields)} fields in {line!r}, not {columns}")
+        rows.append([_finite_number(field, f"{path}: {field!r}") for field in fields])
+    return rows
+
+
+def run_post(main, name):
+    """Run a bench's post script on the folder given as argument, or on $SIGNOFF_DIR.
+
+    A missing folder or file and any garbled input end the run with exit code 1.
+    """
+    try:
+        main(Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))
+    except (KeyError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

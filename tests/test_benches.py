@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "scripts"
 sys.path.insert(0, str(SCRIPTS))
 
+import measure  # noqa: E402
 import offset  # noqa: E402
 
 
@@ -104,7 +105,7 @@ class ReadPostTest(unittest.TestCase):
 
     # SINGLE POLE
     # a 2 V fall with tau = 100 ns from t = 1 us leaves the 2 mV band 690.8 ns after it starts
-    def write(self, folder, window="settle_window 1e-06 3.98e-06\n"):
+    def write(self, folder, window="# t_start t_end\n1e-06 3.98e-06\n"):
         t = np.arange(0, 4e-6, 1e-9)
         v = np.where(t < 1e-6, 2.5, 0.5 + 2.0 * np.exp(-(t - 1e-6) / 100e-9))
         (folder / "settle_out.dat").write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, v)))
@@ -122,8 +123,27 @@ class ReadPostTest(unittest.TestCase):
     def test_garbled_window_fails(self):
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
-            self.write(folder, window="settle_window 1e-06\n")
+            self.write(folder, window="# t_start t_end\n1e-06\n")
             self.assertNotEqual(run_post("read_post.py", folder).returncode, 0)
+
+
+class ReadTableTest(unittest.TestCase):
+
+    def test_rows_and_comments(self):
+        with tempfile.TemporaryDirectory() as name:
+            path = pathlib.Path(name) / "table.txt"
+            path.write_text("# a b\n\n1 2.5\n-3 4e-3\n")
+            self.assertEqual(measure.read_table(path, 2), [[1.0, 2.5], [-3.0, 0.004]])
+
+    def test_garbled_rows_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            path = pathlib.Path(name) / "table.txt"
+            for text in ("1 2 3\n", "1 nan\n", "1 x\n"):
+                path.write_text(text)
+                with self.subTest(text=text), self.assertRaises(ValueError):
+                    measure.read_table(path, 2)
+            with self.assertRaises(ValueError):
+                measure.read_table(pathlib.Path(name) / "absent.txt", 2)
 
 
 class OffsetParseTest(unittest.TestCase):

@@ -43,7 +43,7 @@ figures come from the 20 fixed-seed mismatch samples of that bench.
 | CDS gain | 3.92 to 4.08 | 3.9995 | read |
 | settling to 2 mV of a 2 V step into 2 pF | at most 1.5 us | 0.58 us | read |
 | power per column | at most 320 uW | 265 uW | read |
-| ripple rejection, 20 mV at 100 kHz, column-referred | at least 24 dB (32 stretch) | 29.3 dB | ripple |
+| ripple rejection, 20 mV at 100 kHz, column-referred | at least 24 dB (32 stretch) | 29.5 dB | ripple |
 | INL, share of the 0.5 V swing | at most 0.2% | 0.0022% | inl |
 | read noise, column-referred (estimate) | at most 300 uV rms | 269 uV | noise |
 | trim span below zero offset | at least 15 mV | 22.2 mV | trim |
