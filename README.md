@@ -40,11 +40,11 @@ figures come from the 20 fixed-seed mismatch samples of that bench.
 | figure | limit | tt | bench |
 |---|---|---|---|
 | output swing, dark to full 0.5 V read (function_tt) | 1.96 to 2.04 V | 2.000 V | read |
-| CDS gain | 3.92 to 4.08 | 3.9995 | read |
+| CDS gain | 3.92 to 4.08 | 3.9994 | read |
 | settling to 2 mV of a 2 V step into 2 pF | at most 1.5 us | 0.58 us | read |
 | power per column | at most 320 uW | 265 uW | read |
 | ripple rejection, 20 mV at 100 kHz, column-referred | at least 24 dB (32 stretch) | 29.5 dB | ripple |
-| INL, share of the 0.5 V swing | at most 0.2% | 0.0022% | inl |
+| INL, share of the 0.5 V swing | at most 0.2% | 0.0024% | inl |
 | read noise, column-referred (estimate) | at most 300 uV rms | 269 uV | noise |
 | trim span below zero offset | at least 15 mV | 22.2 mV | trim |
 | trim span above zero offset | at least 15 mV | 21.4 mV | trim |
@@ -58,10 +58,23 @@ figures come from the 20 fixed-seed mismatch samples of that bench.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds .noise of three static switch configurations to the computed kTC
-of every sampling event (doc/design_notes.md, Read noise hand check). The same benches were run
-once at ss_hot, ss_cold and ff_cold on the schematic, and every binding row was met there too; the
-worst cases were settling 0.94 us and noise 288 uV at ss_hot, ripple 27.6 dB and reset-phase
-margin 55.6 deg at ff_cold. Mismatch is run at tt alone.
+of every sampling event (doc/design_notes.md, Read noise hand check).
+
+The same benches were run once at each corner of the lock, on the schematic, with
+`signoff sim signoff/caycol.toml BENCH --corner C`. Every binding row is met wherever the lock holds it. The
+stretch ripple row of 32 dB is missed at every corner. Power and mismatch are held at tt alone.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| swing (V) | 2.000 | 1.999 | 1.997 | 2.000 |
+| gain | 3.9994 | 3.9991 | 3.9993 | 3.9995 |
+| settling (us) | 0.58 | 0.94 | 0.66 | 0.57 |
+| power (uW) | 265 | 242 | 241 | 289 |
+| ripple rejection (dB) | 29.5 | 30.3 | 30.0 | 27.6 |
+| INL (%) | 0.0024 | 0.0011 | 0.0017 | 0.0039 |
+| read noise, estimate (uV) | 269 | 288 | 245 | 265 |
+| trim span below / above zero offset (mV) | 22.2 / 21.4 | 27.1 / 25.9 | 22.1 / 21.0 | 19.5 / 19.5 |
+| phase margin, amplify / reset (deg) | 87.7 / 58.1 | 88.3 / 60.0 | 89.0 / 61.6 | 86.9 / 55.6 |
 
 Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
@@ -84,15 +97,16 @@ samples.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| read | 16 | 23 | 22 | 24 |
-| ripple | 26 | 26 | 37 | 26 |
-| inl | 25 | 27 | 36 | 25 |
-| noise | 10 | 7 | 13 | 9 |
-| stab | 5 | 6 | 16 | 7 |
-| trim | 16 | 15 | 17 | 14 |
+| read | 16 | 22 | 20 | 23 |
+| ripple | 27 | 23 | 36 | 26 |
+| inl | 26 | 23 | 34 | 26 |
+| noise | 9 | 6 | 13 | 8 |
+| stab | 5 | 6 | 16 | 6 |
+| trim | 13 | 12 | 16 | 13 |
 | offset, 20 samples | 368 in all | | | |
 
-That is about 13 CPU minutes for the schematic rows, a few minutes of wall time on 8 cores.
+That is about 13 CPU minutes for the schematic rows. The whole `make test` took 2 minutes of wall
+time on 8 cores.
 
 ## Layout of the repository
 
