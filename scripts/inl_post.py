@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""INL of the held output against the column difference, from benches/inl.spice."""
 import numpy
 
 from measure import inl_pct, read_table, run_post

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Offset bench: dark reads at the trim procedure's three codes, the procedure, and a trimmed read."""
 import os
 import re
 import subprocess

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plots the column and the output of the read bench's dark and full reads."""
 import sys
 from pathlib import Path
 

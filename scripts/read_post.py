@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Settling time of the full read, from the waveform that benches/read.spice writes."""
 from measure import read_table, read_wrdata, run_post, settle_time
 
 BAND_V = 2e-3  # 0.1% of the 2 V step

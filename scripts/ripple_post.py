@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Ripple rejection from the four phase changes that benches/ripple.spice writes."""
 from measure import read_table, rejection_db, ripple_error, run_post
 
 RIPPLE_MV = 20.0

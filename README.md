@@ -108,7 +108,7 @@ samples.
 That is about 13 CPU minutes for the schematic rows. The whole `make test` took 2 minutes of wall
 time on 8 cores.
 
-## Layout of the repository
+## Repository
 
 | folder | contents |
 |---|---|

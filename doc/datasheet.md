@@ -43,7 +43,7 @@ row's follower takes it back; this happens outside both sampling windows.
 The frame reset of a pixel is the rst pulse of its own previous read, with rs high (rolling reset).
 A shutter reset with rs low, while another row owns the column, is not supported: the follower's
 source floats up while rs is low, and when rs rises the follower takes charge from the floating
-photodiode, so the dark level moves by -16.4 mV referred to the column, about three quarters of
+photodiode, so the dark level moves by -16.5 mV referred to the column, about three quarters of
 the trim range (shutter bench, `make shutter`, tt, schematic).
 
 Light must not reach the photodiode between the end of the rst pulse and phs opening. Under
