@@ -2,13 +2,16 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 
-.PHONY: read shutter plots test unit logic signoff pending
+.PHONY: read shutter light plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
 shutter:
 	$(SIGNOFF) sim $(CONFIG) shutter --corner tt
+
+light:
+	$(SIGNOFF) sim $(CONFIG) light --corner tt
 
 # doc/read_tt.png is generated here from the read bench's waveforms
 plots: read

@@ -27,8 +27,9 @@ Findings
      - The photocurrent is a pulse that ends before the read row starts (benches/photodiode.spice,
        exposures in the last 2.4 us of the previous row). The datasheet states what continuous
        light adds.
-     - read bench (exposure pulse). The light-left-on case is not run as a bench; the same ramp
-       was seen from the leakage of the kit's dantenna (R11 change), with settling near 2.7 us.
+     - read bench (exposure pulse). ``make light`` runs the light-left-on case outside CI: at
+       0.65 nA the column ramps 111 mV through the reset sample and settling reads 2.76 us (light
+       bench, tt, schematic).
    * - R2
      - high
      - Settling judged against the held output counts the S_in pedestal (a few mV at phs) as a

@@ -84,10 +84,17 @@ Items that are not met or not built yet stand in signoff/pending, which CI print
     make test     # CI's checks: unit tests, logic tests, signoff run, then the open items
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice,
-Icarus Verilog, yosys and the ihp-sg13g2 kit under PDK_ROOT. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. `make shutter` prints the dark-level shift of a frame reset with rs low (stated in
-the datasheet, not a row).
+Icarus Verilog, yosys and the ihp-sg13g2 kit under PDK_ROOT. The last line that signoff prints is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, which `make test` prints after the verdict.
+
+Three more targets run benches that no row judges, outside CI:
+
+| target | what it runs |
+|---|---|
+| `make shutter` | the dark-level shift of a frame reset with rs low, stated in the datasheet |
+| `make light` | a full read with the light left on, which shows the reset-sample ramp |
+| `make plots` | the read bench, then doc/read_tt.png from its waveforms (needs matplotlib) |
 
 ## CPU time
 
