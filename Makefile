@@ -15,7 +15,7 @@ light:
 
 # doc/read_tt.png is generated here from the read bench's waveforms
 plots: read
-	$(PYTHON) scripts/plot_read.py build/signoff/caycol.sim.read/spec/read/tt/read_waveforms.dat doc/read_tt.png
+	$(PYTHON) scripts/plot_read.py build/signoff/caycol.sim.read/spec/read/tt/waveforms.dat doc/read_tt.png
 
 # signoff exits 0 only on SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way
 test: unit logic

@@ -42,6 +42,6 @@ print col_ramp_mv
 let t_start = t_row_c + t_rst_c + edge_row_c / 2
 echo "# t_start t_end" > settle_window.txt
 echo "$&t_start $&b" >> settle_window.txt
-wrdata settle_out.dat v(out)
+wrdata waveforms.dat v(col) v(out)
 .endc
 .end

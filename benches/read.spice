@@ -85,7 +85,6 @@ let t_start = t2 + t_rst_c + edge_row_c / 2
 let t_end = b2
 echo "# t_start t_end" > settle_window.txt
 echo "$&t_start $&t_end" >> settle_window.txt
-wrdata settle_out.dat v(out)
-wrdata read_waveforms.dat v(col) v(out)
+wrdata waveforms.dat v(col) v(out)
 .endc
 .end

@@ -9,7 +9,7 @@ def main(folder):
     if len(window) != 1:
         raise ValueError(f"settle_window.txt holds {len(window)} windows, not 1")
     [[t_start, t_end]] = window
-    t, (out,) = read_wrdata(folder / "settle_out.dat", 1)
+    t, (_, out) = read_wrdata(folder / "waveforms.dat", 2)
     print(f"settle_us = {1e6 * settle_time(t, out, t_start, t_end, BAND_V):.4f}")
 
 

@@ -73,6 +73,12 @@ class RipplePostTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as name:
             self.assertNotEqual(run_post("ripple_post.py", pathlib.Path(name)).returncode, 0)
 
+    def test_repeated_phase_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            self.write(folder, self.changes() + [(90, 0.5)])
+            self.assertNotEqual(run_post("ripple_post.py", folder).returncode, 0)
+
 
 class InlPostTest(unittest.TestCase):
 
@@ -108,7 +114,8 @@ class ReadPostTest(unittest.TestCase):
     def write(self, folder, window="# t_start t_end\n1e-06 3.98e-06\n"):
         t = np.arange(0, 4e-6, 1e-9)
         v = np.where(t < 1e-6, 2.5, 0.5 + 2.0 * np.exp(-(t - 1e-6) / 100e-9))
-        (folder / "settle_out.dat").write_text("".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, v)))
+        (folder / "waveforms.dat").write_text("".join(
+            f"{a:.9e} 1.0 {a:.9e} {b:.9e}\n" for a, b in zip(t, v)))
         (folder / "settle_window.txt").write_text(window)
 
     def test_known_settle(self):
