@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 
-.PHONY: read shutter light plots test unit logic signoff pending
+.PHONY: read shutter light stress vpix-ripple plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
@@ -12,6 +12,12 @@ shutter:
 
 light:
 	$(SIGNOFF) sim $(CONFIG) light --corner tt
+
+stress:
+	$(SIGNOFF) sim $(CONFIG) stress --corner ff_cold
+
+vpix-ripple:
+	$(SIGNOFF) sim $(CONFIG) vpix_ripple --corner tt
 
 # doc/read_tt.png is generated here from the read bench's waveforms
 plots: read

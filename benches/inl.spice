@@ -1,6 +1,7 @@
 caycol inl: nine exposures from dark to full swing
 .include row.spice
 .include photodiode.spice
+.include ../circuits/core.spice
 .include ../circuits/caycol.spice
 
 .param iph=4.3 scale=1
@@ -8,6 +9,7 @@ caycol inl: nine exposures from dark to full swing
 
 * SUPPLIES AND DRIVERS
 vdd vdda 0 {vdd}
+vclk vclk 0 {vclk}
 vpix vpix 0 {vpix}
 ibias_src vdda ibias {ibias}
 xdrivers rs rst phr phs vref 0 row_drivers
@@ -30,8 +32,8 @@ vlight light 0 pwl(0 0
 xcolumn col 0 cparasitic c={c_col}
 
 * CHANNEL
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u  ; next stage's 2 pF sampling capacitor
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={w_next} l={w_next}  ; next stage's sampling capacitor
 
 .control
 option numdgt=8

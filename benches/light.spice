@@ -1,6 +1,7 @@
 caycol light: a full read with the light left on through the row
 .include row.spice
 .include photodiode.spice
+.include ../circuits/core.spice
 .include ../circuits/caycol.spice
 
 .param iph=0.65
@@ -8,6 +9,7 @@ caycol light: a full read with the light left on through the row
 
 * SUPPLIES AND DRIVERS
 vdd vdda 0 {vdd}
+vclk vclk 0 {vclk}
 vpix vpix 0 {vpix}
 ibias_src vdda ibias {ibias}
 xdrivers rs rst phr phs vref 0 row_drivers
@@ -22,8 +24,8 @@ vlight light 0 pwl(0 0 {t_light} 0 {t_light+edge_light} 1)
 xcolumn col 0 cparasitic c={c_col}
 
 * CHANNEL
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u  ; next stage's 2 pF sampling capacitor
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={w_next} l={w_next}  ; next stage's sampling capacitor
 
 .control
 option numdgt=8

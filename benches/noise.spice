@@ -1,20 +1,22 @@
 caycol noise: read noise estimate from .noise and computed sampling kTC
 .include row.spice
 .include photodiode.spice
+.include ../circuits/core.spice
 .include ../circuits/caycol.spice
 
-.csparam vdd_c={vdd} t_phr_c={t_phr} t_phs_c={t_phs} t_hold_c={t_hold}
+.csparam vclk_c={vclk} t_phr_c={t_phr} t_phs_c={t_phs} t_hold_c={t_hold}
 
 * SUPPLIES AND STATIC LEVELS
 * rst stays high so that pd sits at vpix in every operating point
 vdd vdda 0 {vdd}
+vclk vclk 0 {vclk}
 vpix vpix 0 {vpix}
 ibias_src vdda ibias {ibias}
 vrs rs 0 {vrow}
 vrst rst 0 {vrow}
-vphr phr_src 0 {vdd}
+vphr phr_src 0 {vclk}
 rphr phr_src phr {r_clk}
-vphs phs_src 0 {vdd}
+vphs phs_src 0 {vclk}
 rphs phs_src phs {r_clk}
 vref_src ref_src 0 dc {vref} ac 1
 rref ref_src vref {r_ref}
@@ -27,8 +29,8 @@ xcolumn col 0 cparasitic c={c_col}
 icol_probe 0 col dc 0 ac 0
 
 * CHANNEL
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u  ; next stage's 2 pF sampling capacitor
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={w_next} l={w_next}  ; next stage's sampling capacitor
 
 * ISLAND DC PATH
 * With phr low the island floats, and the operating point can latch the OTA at a rail. A noiseless
@@ -97,7 +99,7 @@ set ota_amp = "$&ota_amp"
 
 * RESET CONFIGURATION
 * phr and phs high: the OTA in unity gain through S_rst, the island noise frozen at phr
-alter vphr = $&vdd_c
+alter vphr = $&vclk_c
 op
 noise v(xchannel.inn) vref_src $bandwidth 1
 let removed = 0

@@ -1,6 +1,7 @@
 caycol ripple: full reads with 20 mV, 100 kHz on vdda at four phases
 .include row.spice
 .include photodiode.spice
+.include ../circuits/core.spice
 .include ../circuits/caycol.spice
 
 .param iph=4.3 ripple=0 phase=0
@@ -9,6 +10,7 @@ caycol ripple: full reads with 20 mV, 100 kHz on vdda at four phases
 * SUPPLIES AND DRIVERS
 * vdda alone carries the ripple; its phase is taken at the start of row 0
 vdd vdda 0 sin({vdd} {ripple} 100k 0 0 {phase})
+vclk vclk 0 {vclk}
 vpix vpix 0 {vpix}
 ibias_src vdda ibias {ibias}
 xdrivers rs rst phr phs vref 0 row_drivers
@@ -23,8 +25,8 @@ vlight light 0 pwl(0 0 {t_light} 0 {t_light+edge_light} 1 {t_light+w_light} 1
 xcolumn col 0 cparasitic c={c_col}
 
 * CHANNEL
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u  ; next stage's 2 pF sampling capacitor
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={w_next} l={w_next}  ; next stage's sampling capacitor
 
 .control
 option numdgt=8

@@ -7,10 +7,14 @@
 .param t_light=5.2u w_light=2.4u edge_light=10n t_swap=0.1u
 
 * LEVELS AND SOURCE IMPEDANCES
-.param r_row=1k r_clk=1k r_ref=200 c_col=2p c_out=2p
+.param r_row=1k r_clk=1k r_ref=200 c_col=2p
+
+* NEXT STAGE
+* a 39 um cap_cmim square stays above 2 pF at the bcs capacitor corner (2.3 pF at typical)
+.param w_next=39u
 
 * ROW DRIVERS
-* rs and rst swing 0 to vrow, phr and phs 0 to vdd, every row alike. rs, phr and phs are high at the
+* rs and rst swing 0 to vrow, phr and phs 0 to vclk, every row alike. rs, phr and phs are high at the
 * operating point, and rst also until t_init, so the first row starts from a reset, settled column.
 * With rs_first = 0, rs stays low through row 0, as for a shutter reset while another row reads.
 .subckt row_drivers rs rst phr phs vref vssa rs_first=1
@@ -20,23 +24,23 @@ rrs rs_src rs {r_row}
 vrst rst_row vssa pulse(0 {vrow} {t_rst} {edge_row} {edge_row} {w_rst - edge_row} {t_row})
 vrst_init rst_src rst_row pwl(0 {vrow} {t_init} {vrow} {t_init + edge_row} 0)
 rrst rst_src rst {r_row}
-vphr phr_src vssa pulse({vdd} 0 {t_phr} {edge_clk} {edge_clk} {t_row - t_phr - edge_clk} {t_row})
+vphr phr_src vssa pulse({vclk} 0 {t_phr} {edge_clk} {edge_clk} {t_row - t_phr - edge_clk} {t_row})
 rphr phr_src phr {r_clk}
-vphs phs_src vssa pulse({vdd} 0 {t_phs} {edge_clk} {edge_clk} {t_row - t_phs - edge_clk} {t_row})
+vphs phs_src vssa pulse({vclk} 0 {t_phs} {edge_clk} {edge_clk} {t_row - t_phs - edge_clk} {t_row})
 rphs phs_src phs {r_clk}
 vref_src ref_src vssa {vref}
 rref ref_src vref {r_ref}
 .ends row_drivers
 
 * TRIM CODE
-* static pins at 0 or vdd set by source values, so that every run has the same devices; codes
+* static pins at 0 or vclk set by source values, so that every run has the same devices; codes
 * c1 to c4 hold for rows 1 to 4 (c1 also in row 0); each change lands while rs is low
 .func trim_bit(c, b) {floor(c/pow(2, b)) - 2*floor(c/pow(2, b + 1))}
 .subckt trim_pin pin vssa bit=0 c1=16 c2=16 c3=16 c4=16
-vpin pin vssa pwl(0 {vdd*trim_bit(c1, bit)}
-+ {2*t_row - t_swap} {vdd*trim_bit(c1, bit)} {2*t_row - t_swap + edge_clk} {vdd*trim_bit(c2, bit)}
-+ {3*t_row - t_swap} {vdd*trim_bit(c2, bit)} {3*t_row - t_swap + edge_clk} {vdd*trim_bit(c3, bit)}
-+ {4*t_row - t_swap} {vdd*trim_bit(c3, bit)} {4*t_row - t_swap + edge_clk} {vdd*trim_bit(c4, bit)})
+vpin pin vssa pwl(0 {vclk*trim_bit(c1, bit)}
++ {2*t_row - t_swap} {vclk*trim_bit(c1, bit)} {2*t_row - t_swap + edge_clk} {vclk*trim_bit(c2, bit)}
++ {3*t_row - t_swap} {vclk*trim_bit(c2, bit)} {3*t_row - t_swap + edge_clk} {vclk*trim_bit(c3, bit)}
++ {4*t_row - t_swap} {vclk*trim_bit(c3, bit)} {4*t_row - t_swap + edge_clk} {vclk*trim_bit(c4, bit)})
 .ends trim_pin
 .subckt trim_steps trim4 trim3 trim2 trim1 trim0 vssa c1=16 c2=16 c3=16 c4=16
 xbit4 trim4 vssa trim_pin bit=4 c1={c1} c2={c2} c3={c3} c4={c4}

@@ -1,6 +1,7 @@
 caycol shutter: dark level after a frame reset with rs low
 .include row.spice
 .include photodiode.spice
+.include ../circuits/core.spice
 .include ../circuits/caycol.spice
 
 .param select_first=1
@@ -8,6 +9,7 @@ caycol shutter: dark level after a frame reset with rs low
 
 * SUPPLIES AND DRIVERS
 vdd vdda 0 {vdd}
+vclk vclk 0 {vclk}
 vpix vpix 0 {vpix}
 ibias_src vdda ibias {ibias}
 xdrivers rs rst phr phs vref 0 row_drivers rs_first={select_first}
@@ -20,8 +22,8 @@ xdiode pd 0 0 photodiode
 xcolumn col 0 cparasitic c={c_col}
 
 * CHANNEL
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u  ; next stage's 2 pF sampling capacitor
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={w_next} l={w_next}  ; next stage's sampling capacitor
 
 .control
 option numdgt=8

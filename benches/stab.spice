@@ -1,23 +1,24 @@
 caycol stab: loop gain of the reset and amplify configurations
 .include row.spice
+.include ../circuits/core.spice
 
 * Each loop is broken at the OTA's inverting gate by Middlebrook's double injection, so the gate
 * keeps its own load and the DC point stays closed.
 
 * SUPPLIES
 vdd vdda 0 {vdd}
+vclk vclk 0 {vclk}
 vref_src vref_s 0 {vref}
 rref vref_s vref {r_ref}
-vcode_high code_high 0 {vdd}
+vcode_high code_high 0 {vclk}
 vcode_low code_low 0 0
 
 * RESET CONFIGURATION
 * phr and phs held high, so S_rst and S_in are closed and the OTA is in unity gain
 ibias_r vdda ibias_r {ibias}
-xota_r vref inj_r out_r tdp_r tdn_r ibias_r vbn_r vbc_r vdda 0 ota
-xtrim_r code_high code_low code_low code_low code_low vbn_r vbc_r tdp_r tdn_r vdda 0 trim_dac
-xcds_r col_r ret_r out_r phr_r phs_r vdda 0 cds_stage
-xload_r col_r vbn_r vbc_r 0 col_load
+xcore_r vref inj_r out_r code_high code_low code_low code_low code_low ibias_r vbn_r vbc_r vclk vdda 0 core
+xcds_r col_r ret_r out_r phr_r phs_r vclk vdda 0 cds_stage
+xload_r col_r vbn_r vbc_r vdda 0 col_load
 rphr_r code_high phr_r {r_clk}
 rphs_r code_high phs_r {r_clk}
 vinj_r inj_r ret_r dc 0 ac 0
@@ -27,7 +28,7 @@ iinj_r 0 ret_r dc 0 ac 0
 vpix_r pix_r 0 1.3
 rpix_r pix_r col_r 5k
 xwire_r col_r 0 cparasitic c={c_col}
-xnext_r out_r 0 cap_cmim w=36.5u l=36.5u
+xnext_r out_r 0 cap_cmim w={w_next} l={w_next}
 
 * AMPLIFY CONFIGURATION
 * phr low and phs high. The island has no DC path with S_rst open, so 1 GOhm from out sets the DC
@@ -35,10 +36,9 @@ xnext_r out_r 0 cap_cmim w=36.5u l=36.5u
 * inductor would resonate with Cf and Cs and wrap the phase, and 100 GOhm stalls the operating
 * point at ss_cold.
 ibias_a vdda ibias_a {ibias}
-xota_a vref inj_a out_a tdp_a tdn_a ibias_a vbn_a vbc_a vdda 0 ota
-xtrim_a code_high code_low code_low code_low code_low vbn_a vbc_a tdp_a tdn_a vdda 0 trim_dac
-xcds_a col_a ret_a out_a phr_a phs_a vdda 0 cds_stage
-xload_a col_a vbn_a vbc_a 0 col_load
+xcore_a vref inj_a out_a code_high code_low code_low code_low code_low ibias_a vbn_a vbc_a vclk vdda 0 core
+xcds_a col_a ret_a out_a phr_a phs_a vclk vdda 0 cds_stage
+xload_a col_a vbn_a vbc_a vdda 0 col_load
 rphr_a code_low phr_a {r_clk}
 rphs_a code_high phs_a {r_clk}
 rdc_a out_a ret_a 1g
@@ -48,7 +48,7 @@ iinj_a 0 ret_a dc 0 ac 0
 vpix_a pix_a 0 1.3
 rpix_a pix_a col_a 5k
 xwire_a col_a 0 cparasitic c={c_col}
-xnext_a out_a 0 cap_cmim w=36.5u l=36.5u
+xnext_a out_a 0 cap_cmim w={w_next} l={w_next}
 
 .control
 op

@@ -1,12 +1,14 @@
 caycol trim: dark level at codes 0, 15, 16 and 31
 .include row.spice
 .include photodiode.spice
+.include ../circuits/core.spice
 .include ../circuits/caycol.spice
 
 .csparam vdd_c={vdd} vref_c={vref} t_row_c={t_row} t_hold_c={t_hold}
 
 * SUPPLIES AND DRIVERS
 vdd vdda 0 {vdd}
+vclk vclk 0 {vclk}
 vpix vpix 0 {vpix}
 ibias_src vdda ibias {ibias}
 xdrivers rs rst phr phs vref 0 row_drivers
@@ -19,8 +21,8 @@ xdiode pd 0 0 photodiode
 xcolumn col 0 cparasitic c={c_col}
 
 * CHANNEL
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u  ; next stage's 2 pF sampling capacitor
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={w_next} l={w_next}  ; next stage's sampling capacitor
 
 .control
 option numdgt=8

@@ -1,15 +1,16 @@
-.subckt cds_stage col inn out phr phs vdda vssa
+.subckt cds_stage col inn out phr phs vclk vdda vssa
 * CLOCK DRIVERS
 * each phase is buffered twice so that the NMOS and PMOS gates of its switch see edges of equal
-* strength; the first inverter gives the PMOS gate, the second the NMOS gate
-xphr_p1 phr_b phr vdda vdda sg13_hv_pmos w=1.0u l=0.45u
-xphr_n1 phr_b phr vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xphr_p2 phr_t phr_b vdda vdda sg13_hv_pmos w=2.0u l=0.45u  ; drives the S_rst dummy as well
-xphr_n2 phr_t phr_b vssa vssa sg13_hv_nmos w=1.0u l=0.45u
-xphs_p1 phs_b phs vdda vdda sg13_hv_pmos w=1.0u l=0.45u
-xphs_n1 phs_b phs vssa vssa sg13_hv_nmos w=0.5u l=0.45u
-xphs_p2 phs_t phs_b vdda vdda sg13_hv_pmos w=1.0u l=0.45u
-xphs_n2 phs_t phs_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u
+* strength; the first inverter gives the PMOS gate, the second the NMOS gate. The drivers run
+* from vclk in their own well, and take the rated lengths because vclk reaches 3.3 V.
+xphr_p1 phr_b phr vclk vclk sg13_hv_pmos w=1.0u l=0.5u
+xphr_n1 phr_b phr vssa vssa sg13_hv_nmos w=0.6u l=0.6u
+xphr_p2 phr_t phr_b vclk vclk sg13_hv_pmos w=2.0u l=0.5u  ; drives the S_rst dummy as well
+xphr_n2 phr_t phr_b vssa vssa sg13_hv_nmos w=1.0u l=0.6u
+xphs_p1 phs_b phs vclk vclk sg13_hv_pmos w=1.0u l=0.5u
+xphs_n1 phs_b phs vssa vssa sg13_hv_nmos w=0.6u l=0.6u
+xphs_p2 phs_t phs_b vclk vclk sg13_hv_pmos w=1.0u l=0.5u
+xphs_n2 phs_t phs_b vssa vssa sg13_hv_nmos w=0.6u l=0.6u
 
 * S_IN
 * the column runs 0.6 to 1.3 V, so the NMOS half carries the switch; the PMOS half only trims

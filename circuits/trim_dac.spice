@@ -27,15 +27,15 @@ xb drain vbu vbc vssa trim_units8
 * STEERING
 * A set bit steers its group to tdn, which pulls the second-stage gate down and raises out.
 * PMOS switches, because tdp and tdn sit one VSG below vdda at every corner.
-.subckt trim_steer bit group tdp tdn vdda vssa
-xinv_p bit_b bit vdda vdda sg13_hv_pmos w=1u l=0.5u  ; static, so minimum size
-xinv_n bit_b bit vssa vssa sg13_hv_nmos w=0.5u l=0.5u
+.subckt trim_steer bit group tdp tdn vclk vdda vssa
+xinv_p bit_b bit vclk vclk sg13_hv_pmos w=1u l=0.5u  ; static, so small, at the rated length for vclk
+xinv_n bit_b bit vssa vssa sg13_hv_nmos w=0.6u l=0.6u
 xsw_n tdn bit_b group vdda sg13_hv_pmos w=1u l=0.5u  ; small, to keep tdp and tdn light
 xsw_p tdp bit group vdda sg13_hv_pmos w=1u l=0.5u
 xw_bit_b bit_b vssa cparasitic c=1f
 .ends trim_steer
 
-.subckt trim_dac trim4 trim3 trim2 trim1 trim0 vbn vbc tdp tdn vdda vssa
+.subckt trim_dac trim4 trim3 trim2 trim1 trim0 vbn vbc tdp tdn vclk vdda vssa
 
 * UNIT REFERENCE
 * vbn runs the channel's mirrors near 0.2 V of overdrive. The units need far more, so a local
@@ -47,15 +47,15 @@ xref_psrc vbu ref_p vdda vdda sg13_hv_pmos w=2u l=2u
 xref_ndiode vbu vbu vssa vssa sg13_hv_nmos w=2.6u l=16u  ; 6.5 units wide, trimmed so that each unit takes 180 nA
 
 * GROUPS
-xsteer4 trim4 group4 tdp tdn vdda vssa trim_steer
+xsteer4 trim4 group4 tdp tdn vclk vdda vssa trim_steer
 xunits4 group4 vbu vbc vssa trim_units16
-xsteer3 trim3 group3 tdp tdn vdda vssa trim_steer
+xsteer3 trim3 group3 tdp tdn vclk vdda vssa trim_steer
 xunits3 group3 vbu vbc vssa trim_units8
-xsteer2 trim2 group2 tdp tdn vdda vssa trim_steer
+xsteer2 trim2 group2 tdp tdn vclk vdda vssa trim_steer
 xunits2 group2 vbu vbc vssa trim_units4
-xsteer1 trim1 group1 tdp tdn vdda vssa trim_steer
+xsteer1 trim1 group1 tdp tdn vclk vdda vssa trim_steer
 xunits1 group1 vbu vbc vssa trim_units2
-xsteer0 trim0 group0 tdp tdn vdda vssa trim_steer
+xsteer0 trim0 group0 tdp tdn vclk vdda vssa trim_steer
 xunits0 group0 vbu vbc vssa trim_unit
 
 * WIRING

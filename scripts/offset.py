@@ -39,9 +39,11 @@ def deck_text(codes, rows):
 .include {netlist}
 .include {ROOT / 'benches/row.spice'}
 .include {ROOT / 'benches/photodiode.spice'}
+.include {ROOT / 'circuits/core.spice'}
 .include {ROOT / 'circuits/caycol.spice'}
 .csparam t_row_c={{t_row}} t_hold_c={{t_hold}}
 vdd vdda 0 {{vdd}}
+vclk vclk 0 {{vclk}}
 vpix vpix 0 {{vpix}}
 ibias_src vdda ibias {{ibias}}
 xdrivers rs rst phr phs vref 0 row_drivers
@@ -49,8 +51,8 @@ xcode trim4 trim3 trim2 trim1 trim0 0 trim_steps c1={c1} c2={c2} c3={c3} c4={c4}
 xpixel rs rst pd col vpix 0 pixel3t
 xdiode pd 0 0 photodiode
 xcolumn col 0 cparasitic c={{c_col}}
-xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda 0 caycol
-xnext out 0 cap_cmim w=36.5u l=36.5u
+xchannel col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda 0 caycol
+xnext out 0 cap_cmim w={{w_next}} l={{w_next}}
 .control
 option numdgt=8
 tran 5n {stop}u
