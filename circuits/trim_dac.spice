@@ -1,27 +1,24 @@
-* UNIT SINK
-.subckt trim_unit drain vbu vbc vssa
-xcas drain vbc mid vssa sg13_hv_nmos w=2u l=1u  ; weak inversion, holds mid near 0.5 V, above the sink's saturation
-xsink mid vbu vssa vssa sg13_hv_nmos w=0.4u l=16u  ; 180 nA at gm/Id near 4.7, for low noise and mismatch
-xw_mid mid vssa cparasitic c=0.5f
-.ends trim_unit
-
 * BINARY GROUPS
-* every unit is its own instance, so each draws its own mismatch
-.subckt trim_units2 drain vbu vbc vssa
-xa drain vbu vbc vssa trim_unit
-xb drain vbu vbc vssa trim_unit
+* every unit is its own instance, so each draws its own mismatch. The units need no cascode,
+* because the group nodes sit one switch drop below tdp or tdn, which differ by under 0.2 V.
+.subckt trim_units1 drain vbu vssa
+xunit drain vbu vssa vssa sg13_hv_nmos w=0.4u l=10u  ; 230 nA at about 0.4 V overdrive, for low noise and mismatch
+.ends trim_units1
+.subckt trim_units2 drain vbu vssa
+xa drain vbu vssa trim_units1
+xb drain vbu vssa trim_units1
 .ends trim_units2
-.subckt trim_units4 drain vbu vbc vssa
-xa drain vbu vbc vssa trim_units2
-xb drain vbu vbc vssa trim_units2
+.subckt trim_units4 drain vbu vssa
+xa drain vbu vssa trim_units2
+xb drain vbu vssa trim_units2
 .ends trim_units4
-.subckt trim_units8 drain vbu vbc vssa
-xa drain vbu vbc vssa trim_units4
-xb drain vbu vbc vssa trim_units4
+.subckt trim_units8 drain vbu vssa
+xa drain vbu vssa trim_units4
+xb drain vbu vssa trim_units4
 .ends trim_units8
-.subckt trim_units16 drain vbu vbc vssa
-xa drain vbu vbc vssa trim_units8
-xb drain vbu vbc vssa trim_units8
+.subckt trim_units16 drain vbu vssa
+xa drain vbu vssa trim_units8
+xb drain vbu vssa trim_units8
 .ends trim_units16
 
 * STEERING
@@ -39,24 +36,25 @@ xw_bit_b bit_b vssa cparasitic c=1f
 
 * UNIT REFERENCE
 * vbn runs the channel's mirrors near 0.2 V of overdrive. The units need far more, so a local
-* 1.4 uA copy is turned into vbu by a long diode.
-xref_cas ref_p vbc ref_mid vssa sg13_hv_nmos w=0.72u l=1u  ; same current density as the channel's cascodes
-xref_sink ref_mid vbn vssa vssa sg13_hv_nmos w=0.72u l=2u  ; 0.24 of ibias, 1.4 uA with its narrow width
+* copy of ibias is turned into vbu by six units in parallel, which sit in the unit array.
+xref_cas ref_p vbc ref_mid vssa sg13_hv_nmos w=0.83u l=1u  ; same current density as the channel's cascodes
+xref_sink ref_mid vbn vssa vssa sg13_hv_nmos w=0.83u l=2u  ; 1.4 uA, six units' worth
 xref_pdiode ref_p ref_p vdda vdda sg13_hv_pmos w=2u l=2u
 xref_psrc vbu ref_p vdda vdda sg13_hv_pmos w=2u l=2u
-xref_ndiode vbu vbu vssa vssa sg13_hv_nmos w=2.6u l=16u  ; 6.5 units wide, trimmed so that each unit takes 180 nA
+xref_diode1 vbu vbu vssa trim_units2
+xref_diode2 vbu vbu vssa trim_units4
 
 * GROUPS
 xsteer4 trim4 group4 tdp tdn vclk vdda vssa trim_steer
-xunits4 group4 vbu vbc vssa trim_units16
+xunits4 group4 vbu vssa trim_units16
 xsteer3 trim3 group3 tdp tdn vclk vdda vssa trim_steer
-xunits3 group3 vbu vbc vssa trim_units8
+xunits3 group3 vbu vssa trim_units8
 xsteer2 trim2 group2 tdp tdn vclk vdda vssa trim_steer
-xunits2 group2 vbu vbc vssa trim_units4
+xunits2 group2 vbu vssa trim_units4
 xsteer1 trim1 group1 tdp tdn vclk vdda vssa trim_steer
-xunits1 group1 vbu vbc vssa trim_units2
+xunits1 group1 vbu vssa trim_units2
 xsteer0 trim0 group0 tdp tdn vclk vdda vssa trim_steer
-xunits0 group0 vbu vbc vssa trim_unit
+xunits0 group0 vbu vssa trim_units1
 
 * WIRING
 * vbu runs about 100 um of Metal1 along the unit array at 0.1 fF/um. Each group node collects its
@@ -69,5 +67,4 @@ xw_group3 group3 vssa cparasitic c=5f
 xw_group2 group2 vssa cparasitic c=3f
 xw_group1 group1 vssa cparasitic c=2f
 xw_group0 group0 vssa cparasitic c=1f
-
 .ends trim_dac
