@@ -30,11 +30,8 @@ xtail_cas tail vbc tail_x vssa sg13_hv_nmos w=15.6u l=1u ng=2  ; same current de
 xtail tail_x vbn vssa vssa sg13_hv_nmos w=15.6u l=2u ng=2  ; 5.2 times the ibias diode, 24 uA for the pair and 1.7 uA for the degeneration diode
 
 * MIRROR LOAD
-* Source resistors take the mirror's noise current down by about half for 0.15 V of headroom.
-xload_d tdp tdp mirror_d vdda sg13_hv_pmos w=7u l=1u
-xload tdn tdp mirror vdda sg13_hv_pmos w=7u l=1u
-xload_rd vdda mirror_d vssa rppd w=0.5u l=19u  ; 10 kOhm, near 1/gm of the mirror
-xload_r vdda mirror vssa rppd w=0.5u l=19u
+xload_d tdp tdp vdda vdda sg13_hv_pmos w=9u l=1u  ; VSG matches the second stage's, so the pair's drains sit together
+xload tdn tdp vdda vdda sg13_hv_pmos w=9u l=1u
 
 * SECOND STAGE
 xout out tdn vdda vdda sg13_hv_pmos w=20u l=0.8u ng=2  ; VSG near the mirror's so that the pair's drains stay close
