@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 
-.PHONY: read shutter light stress vpix-ripple plots test unit logic signoff pending
+.PHONY: read shutter light stress vpix-ripple ota plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
@@ -18,6 +18,11 @@ stress:
 
 vpix-ripple:
 	$(SIGNOFF) sim $(CONFIG) vpix_ripple --corner tt
+
+# the OTA's figures at every corner, for doc/ota_design.md
+ota:
+	$(PYTHON) scripts/ota_variants.py
+	for corner in tt ss_hot ss_cold ff_cold ss_hot_bcs; do $(SIGNOFF) sim $(CONFIG) ota --corner $$corner || exit 1; done
 
 # doc/read_tt.png is generated here from the read bench's waveforms
 plots: read
