@@ -176,7 +176,8 @@ def read_table(path, columns):
     row of another length, or a token that is not a finite number.
     """
     try:
-        text = open(path).read()
+        with open(path) as handle:
+            text = handle.read()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
     rows = []

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -76,7 +77,10 @@ def simulate(name, codes, rows, folder):
     for line in text.splitlines():
         match = HELD_LINE.match(line.strip())
         if match:
-            held[int(match.group(1))] = float(match.group(2))
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise BenchError(f"{deck.name}: held_{match.group(1)} is {value}, see {log}")
+            held[int(match.group(1))] = value
     missing = [row for row in range(1, rows + 1) if row not in held]
     if missing:
         raise BenchError(f"{deck.name}: no held level for rows {missing}, see {log}")

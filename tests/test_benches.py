@@ -1,6 +1,8 @@
 import math
 import os
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -11,9 +13,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "scripts"
 sys.path.insert(0, str(SCRIPTS))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import measure  # noqa: E402
 import offset  # noqa: E402
+from test_circuits import spice_number  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 
 def run_post(name, folder):
@@ -32,52 +38,141 @@ def figure(output, name):
 class RipplePostTest(unittest.TestCase):
 
     # PHASE FIT
-    # a change of 1 mV * cos(phi - 30 deg) plus 0.2 mV of mean: 1.2 mV of error, 24.437 dB on 20 mV
-    def write(self, folder, rows):
-        (folder / "ripple_changes.txt").write_text("# phase_deg change_mv\n" + "".join(
-            f"{phase} {value}\n" for phase, value in rows))
+    # On 20 mV, changes of 1 mV cos(phi - 30 deg) + 0.2 mV leave 1.2 mV of error (24.437 dB), and
+    # 0.5 mV cos(phi - 120 deg) - 0.1 mV leave 0.6 mV (30.458 dB).
+    LARGE = (1.0, 30, 0.2)
+    SMALL = (0.5, 120, -0.1)
 
-    def changes(self):
-        return [(phase, 0.2 + math.cos(math.radians(phase - 30))) for phase in (0, 90, 180, 270)]
+    @staticmethod
+    def changes(amplitude, phase_deg, mean):
+        return [(phi, amplitude * math.cos(math.radians(phi - phase_deg)) + mean)
+                for phi in (0, 90, 180, 270)]
 
-    def test_known_amplitude(self):
+    def write(self, folder, dark, full, ripple_mv=20.0):
+        for read, rows in (("dark", dark), ("full", full)):
+            (folder / f"ripple_{read}.txt").write_text("# phase_deg ripple_mv change_mv\n" + "".join(
+                f"{phase} {ripple_mv} {value}\n" for phase, value in rows))
+
+    def run_rows(self, dark, full, ripple_mv=20.0):
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
-            self.write(folder, self.changes())
-            result = run_post("ripple_post.py", folder)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertAlmostEqual(figure(result.stdout, "ripple_error_mv"), 1.2, places=6)
-            self.assertAlmostEqual(figure(result.stdout, "rejection_db"), 20 * math.log10(20 / 1.2),
-                                   places=2)
+            self.write(folder, dark, full, ripple_mv)
+            return run_post("ripple_post.py", folder)
+
+    def assert_fails(self, result):
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        self.assertNotIn("rejection_db", result.stdout)
+
+    def test_dark_worse(self):
+        result = self.run_rows(self.changes(*self.LARGE), self.changes(*self.SMALL))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "ripple_error_dark_mv"), 1.2, places=6)
+        self.assertAlmostEqual(figure(result.stdout, "ripple_error_full_mv"), 0.6, places=6)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_dark_db"), 24.437, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_full_db"), 30.458, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_db"), 24.437, places=3)
+
+    def test_full_worse(self):
+        result = self.run_rows(self.changes(*self.SMALL), self.changes(*self.LARGE))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_dark_db"), 30.458, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_full_db"), 24.437, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_db"), 24.437, places=3)
+
+    def test_negative_mean(self):
+        # 0.9 mV of amplitude and a mean of -0.4 mV: 1.3 mV (23.742 dB), never 0.5 mV (32.041 dB)
+        rows = self.changes(0.9, 60, -0.4)
+        result = self.run_rows(rows, self.changes(*self.SMALL))
+        self.assertAlmostEqual(figure(result.stdout, "ripple_error_dark_mv"), 1.3, places=6)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_db"), 23.742, places=3)
+        result = self.run_rows(self.changes(*self.SMALL), rows)
+        self.assertAlmostEqual(figure(result.stdout, "ripple_error_full_mv"), 1.3, places=6)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_db"), 23.742, places=3)
 
     def test_order_of_lines(self):
+        result = self.run_rows(list(reversed(self.changes(*self.LARGE))),
+                               self.changes(*self.SMALL)[::2] + self.changes(*self.SMALL)[1::2])
+        self.assertAlmostEqual(figure(result.stdout, "ripple_error_dark_mv"), 1.2, places=6)
+        self.assertAlmostEqual(figure(result.stdout, "ripple_error_full_mv"), 0.6, places=6)
+
+    # RIPPLE AMPLITUDE
+    # the amplitude comes from the bench's own files, so 10 mV there must move every figure by 6.02 dB
+    def test_recorded_amplitude(self):
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
-            self.write(folder, list(reversed(self.changes())))
+            for read in ("dark", "full"):
+                shutil.copy(CASES / f"ripple_{read}_10mv.txt", folder / f"ripple_{read}.txt")
             result = run_post("ripple_post.py", folder)
-            self.assertAlmostEqual(figure(result.stdout, "ripple_error_mv"), 1.2, places=6)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figure(result.stdout, "ripple_mv"), 10.0, places=6)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_dark_db"), 18.416, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_full_db"), 24.437, places=3)
+        self.assertAlmostEqual(figure(result.stdout, "rejection_db"), 18.416, places=3)
 
+    def test_amplitudes_differ_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            self.write(folder, self.changes(*self.LARGE), self.changes(*self.SMALL))
+            shutil.copy(CASES / "ripple_full_10mv.txt", folder / "ripple_full.txt")
+            self.assert_fails(run_post("ripple_post.py", folder))
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            self.write(folder, self.changes(*self.LARGE), self.changes(*self.SMALL))
+            path = folder / "ripple_dark.txt"
+            path.write_text(path.read_text().replace("90 20.0 ", "90 19.9 "))
+            self.assert_fails(run_post("ripple_post.py", folder))
+
+    def test_no_ripple_fails(self):
+        self.assert_fails(self.run_rows(self.changes(*self.LARGE), self.changes(*self.SMALL), 0.0))
+
+    def test_deck_matches_specification(self):
+        deck = (ROOT / "benches" / "ripple.spice").read_text()
+        limits = (ROOT / "signoff" / "caycol.limits.toml").read_text()
+        match = re.search(r"^\.param ripple_amplitude=(\S+) ripple_frequency=(\S+)", deck, re.M)
+        self.assertIsNotNone(match, "no ripple .param line in benches/ripple.spice")
+        amplitude, frequency = (spice_number(value) for value in match.groups())
+        stated = re.search(r'figure = "ripple.rejection_db".*?about = "rejection of ([\d.]+) mV, '
+                           r'([\d.]+) kHz ripple', limits, re.S)
+        self.assertIsNotNone(stated, "no ripple row in signoff/caycol.limits.toml")
+        self.assertAlmostEqual(1e3 * amplitude, float(stated.group(1)), places=9)
+        self.assertAlmostEqual(1e-3 * frequency, float(stated.group(2)), places=9)
+        [source] = [line for line in deck.splitlines() if line.startswith("vdd ")]
+        self.assertIn("ripple_amplitude", source)
+        self.assertIn("ripple_frequency", source)
+        self.assertEqual(deck.count(match.group(1)), 1, "the amplitude is typed twice in the deck")
+
+    # GARBLED INPUT
     def test_missing_phase_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            folder = pathlib.Path(name)
-            self.write(folder, self.changes()[:3])
-            self.assertNotEqual(run_post("ripple_post.py", folder).returncode, 0)
-
-    def test_garbled_value_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            folder = pathlib.Path(name)
-            self.write(folder, [(0, "0.1"), (90, ""), (180, "0.3"), (270, "0.4")])
-            self.assertNotEqual(run_post("ripple_post.py", folder).returncode, 0)
-
-    def test_missing_file_fails(self):
-        with tempfile.TemporaryDirectory() as name:
-            self.assertNotEqual(run_post("ripple_post.py", pathlib.Path(name)).returncode, 0)
+        self.assert_fails(self.run_rows(self.changes(*self.LARGE)[:3], self.changes(*self.SMALL)))
+        self.assert_fails(self.run_rows(self.changes(*self.LARGE), self.changes(*self.SMALL)[1:]))
 
     def test_repeated_phase_fails(self):
+        self.assert_fails(self.run_rows(self.changes(*self.LARGE) + [(90, 0.5)],
+                                        self.changes(*self.SMALL)))
+        self.assert_fails(self.run_rows(self.changes(*self.LARGE),
+                                        self.changes(*self.SMALL)[:3] + [(0, 0.5)]))
+
+    def test_garbled_value_fails(self):
+        garbled = [(0, "0.1"), (90, ""), (180, "0.3"), (270, "0.4")]
+        self.assert_fails(self.run_rows(garbled, self.changes(*self.SMALL)))
+        self.assert_fails(self.run_rows(self.changes(*self.LARGE), garbled))
+        self.assert_fails(self.run_rows([(0, "nan"), (90, 0.2), (180, 0.3), (270, 0.4)],
+                                        self.changes(*self.SMALL)))
+
+    def test_old_two_column_file_fails(self):
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
-            self.write(folder, self.changes() + [(90, 0.5)])
-            self.assertNotEqual(run_post("ripple_post.py", folder).returncode, 0)
+            self.write(folder, self.changes(*self.LARGE), self.changes(*self.SMALL))
+            (folder / "ripple_dark.txt").write_text("# phase_deg change_mv\n0 0.1\n90 0.2\n180 0.3\n270 0.4\n")
+            self.assert_fails(run_post("ripple_post.py", folder))
+
+    def test_missing_file_fails(self):
+        for read in ("dark", "full"):
+            with self.subTest(read=read), tempfile.TemporaryDirectory() as name:
+                folder = pathlib.Path(name)
+                self.write(folder, self.changes(*self.LARGE), self.changes(*self.SMALL))
+                (folder / f"ripple_{read}.txt").unlink()
+                self.assert_fails(run_post("ripple_post.py", folder))
 
 
 class InlPostTest(unittest.TestCase):

@@ -157,6 +157,13 @@ class RippleTest(unittest.TestCase):
     def test_negative_mean(self):
         self.assertAlmostEqual(measure.ripple_error(*self.samples(2e-3, 30, -0.5e-3)), 2.5e-3, delta=1e-12)
 
+    def test_mean_by_magnitude(self):
+        # 0.9 mV of amplitude and -0.4 mV of mean: K + |m| = 1.3 mV, where a signed mean gives 0.5 mV
+        values = self.samples(0.9e-3, 60, -0.4e-3)
+        self.assertAlmostEqual(sum(values) / 4, -0.4e-3, delta=1e-12)
+        self.assertAlmostEqual(measure.ripple_error(*values), 1.3e-3, delta=1e-12)
+        self.assertAlmostEqual(measure.ripple_error(*(-value for value in values)), 1.3e-3, delta=1e-12)
+
     def test_worst_sample_reads_low(self):
         values = self.samples(2e-3, 45, 0.0)
         self.assertAlmostEqual(max(abs(value) for value in values), 2e-3 / math.sqrt(2), delta=1e-12)
