@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 
-.PHONY: read shutter light stress vpix-ripple ota plots test unit logic signoff pending
+.PHONY: read shutter light stress vpix-ripple ota crossings plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
@@ -18,6 +18,20 @@ stress:
 
 vpix-ripple:
 	$(SIGNOFF) sim $(CONFIG) vpix_ripple --corner tt
+
+# each block's shortest bench at the crossings that the lock leaves out; every figure, failures
+# too, lands in build/crossings/summary.txt for doc/crossings.md
+CROSSINGS := ff_hot_low ss_cold_high ss_cold_bcs ff_cold_wcs tt_hot_high ff_cold_vclk_low
+crossings:
+	mkdir -p build/crossings
+	: > build/crossings/summary.txt
+	for corner in $(CROSSINGS); do for bench in read stab trim noise; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log >> build/crossings/summary.txt \
+	    || echo "$$bench $$corner: no figures, see build/crossings/$$bench.$$corner.log" >> build/crossings/summary.txt; \
+	done; done
+	cat build/crossings/summary.txt
 
 # the OTA's figures at every corner, for doc/ota_design.md
 ota:
@@ -44,3 +58,20 @@ signoff:
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
+
+# build/layout/core.gds from layout/core.tcl, with the EXTBlock that Magic leaves off the rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+# The schematic for LVS is the core's three files without their cparasitic wire-load estimates,
+# which no layout can match.
+.PHONY: layout layout-png
+layout:
+	mkdir -p build/layout && rm -f build/layout/*.mag
+	cat circuits/core.spice circuits/ota.spice circuits/trim_dac.spice | grep -v cparasitic > build/layout/core_lvs.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	$(PYTHON_KLAYOUT) layout/finish_gds.py build/layout/core_raw.gds build/layout/core.gds
+
+layout-png: layout
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png

@@ -45,12 +45,21 @@ rfb out inn 1g
 cfb inn fb_ref 1
 xnext out 0 cap_cmim w={w_next} l={w_next}
 .ends servo_feed
+.subckt servo_probe inp out fb_ref vclk vdda vssa
+xota inp inn out tdp tdn ibias vbn vbc vdda vssa ota_feed_probe
+xtrim vclk vssa vssa vssa vssa vbn vbc tdp tdn vclk vdda vssa trim_dac
+ibias_src vdda ibias {ibias}
+rfb out inn 1g
+cfb inn fb_ref 1
+xnext out 0 cap_cmim w={w_next} l={w_next}
+.ends servo_probe
 
 xhigh inp out_high fb_ref vclk vdda vssa servo
 xlow inp out_low fb_ref vclk vdda vssa servo shift={vref - 0.5}
 xgm inp out_gm fb_ref vclk vdda vssa servo
 xtail inp out_tail fb_ref vclk vdda vssa servo_tail
 xfeed inp out_feed fb_ref vclk vdda vssa servo_feed
+xprobe inp out_probe fb_ref vclk vdda vssa servo_probe
 
 * GM PROBE
 * the first-stage output of one copy is held at AC ground, and its current over the input is Gm
@@ -89,6 +98,9 @@ ac dec 1 100 100k
 let cmrr_db = db($dm_high/abs(v(out_high)[0]))
 let cmrr_ideal_tail_db = db($dm_tail/abs(v(out_tail)[0]))
 let cmrr_ideal_feed_db = db($dm_feed/abs(v(out_feed)[0]))
+* the feed's output resistance, from the common mode it sees across it
+let feed_mohm = 1e-6*abs(v(xprobe.xota.vgdeg)[0])/abs(i(v.xprobe.xota.vprobe)[0])
+set feed_mohm = "$&feed_mohm"
 set cmrr_db = "$&cmrr_db"
 set cmrr_ideal_tail_db = "$&cmrr_ideal_tail_db"
 set cmrr_ideal_feed_db = "$&cmrr_ideal_feed_db"
@@ -123,7 +135,8 @@ let cmrr_ideal_tail_db = $cmrr_ideal_tail_db
 let grr_ideal_tail_db = $grr_ideal_tail_db
 let cmrr_ideal_feed_db = $cmrr_ideal_feed_db
 let grr_ideal_feed_db = $grr_ideal_feed_db
+let feed_mohm = $feed_mohm
 print gm_us a0_high_db a0_low_db cmrr_db grr_db psrr_db psrr_100k_db
-print cmrr_ideal_tail_db grr_ideal_tail_db cmrr_ideal_feed_db grr_ideal_feed_db
+print cmrr_ideal_tail_db grr_ideal_tail_db cmrr_ideal_feed_db grr_ideal_feed_db feed_mohm
 .endc
 .end

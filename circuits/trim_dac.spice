@@ -2,7 +2,7 @@
 * every unit is its own instance, so each draws its own mismatch. The units need no cascode,
 * because the group nodes sit one switch drop below tdp or tdn, which differ by under 0.2 V.
 .subckt trim_units1 drain vbu vssa
-xunit drain vbu vssa vssa sg13_hv_nmos w=0.4u l=10u  ; 230 nA at about 0.4 V overdrive, for low noise and mismatch
+xunit drain vbu vssa vssa sg13_hv_nmos w=0.4u l=10u  ; 250 nA at about 0.4 V overdrive, for low noise and mismatch
 .ends trim_units1
 .subckt trim_units2 drain vbu vssa
 xa drain vbu vssa trim_units1
@@ -37,8 +37,8 @@ xw_bit_b bit_b vssa cparasitic c=1f
 * UNIT REFERENCE
 * vbn runs the channel's mirrors near 0.2 V of overdrive. The units need far more, so a local
 * copy of ibias is turned into vbu by six units in parallel, which sit in the unit array.
-xref_cas ref_p vbc ref_mid vssa sg13_hv_nmos w=0.83u l=1u  ; same current density as the channel's cascodes
-xref_sink ref_mid vbn vssa vssa sg13_hv_nmos w=0.83u l=2u  ; 1.4 uA, six units' worth
+xref_cas ref_p vbc ref_mid vssa sg13_hv_nmos w=0.9u l=1u  ; same current density as the channel's cascodes
+xref_sink ref_mid vbn vssa vssa sg13_hv_nmos w=0.9u l=2u  ; 1.5 uA, six units' worth
 xref_pdiode ref_p ref_p vdda vdda sg13_hv_pmos w=2u l=2u
 xref_psrc vbu ref_p vdda vdda sg13_hv_pmos w=2u l=2u
 xref_diode1 vbu vbu vssa trim_units2

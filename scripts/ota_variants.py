@@ -4,7 +4,9 @@
 Two copies of the OTA in which the tail, or the feed of the degeneration diode, is replaced by a
 current source with no output conductance. Each source copies the DC current of a replica of the
 real devices, whose drain is held at the DC level of the node through a 1 GOhm and 1 F low-pass,
-so the operating point is the real one and only the small-signal output conductance is gone.
+so the operating point is the real one and only the small-signal output conductance is gone. A
+third copy keeps the real feed behind a 0 V source (vprobe) so that its output resistance can be
+measured in place.
 """
 import re
 import sys
@@ -18,6 +20,7 @@ TARGET = ROOT / "benches/ota_variants.spice"
 VARIANTS = {
     "ota_ideal_tail": ("tail", ["xtail_cas"], "vssa"),
     "ota_ideal_feed": ("vgdeg", ["xdeg_src"], "vdda"),
+    "ota_feed_probe": ("vgdeg", ["xdeg_src"], None),
 }
 
 
@@ -50,6 +53,8 @@ def replace(lines, name, node, devices, rail):
     if missing:
         raise VariantError(f"{name}: no device {sorted(missing)} in {SOURCE.name}")
     body = out[:-1]
+    if rail is None:
+        return body + ["* PROBE", f"vprobe held_drain {node} dc 0", out[-1]]
     # current leaves `node` towards ground for a sink (tail) and enters it for a source (feed)
     direction = f"{node} {rail}" if rail == "vssa" else f"{rail} {node}"
     body += [
