@@ -63,12 +63,11 @@ pending:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-# The schematic for LVS is the core's three files without their cparasitic wire-load estimates,
-# which no layout can match.
+# The core's schematic for LVS and for the channel is its three files in one.
 .PHONY: layout layout-png
 layout:
 	mkdir -p build/layout && rm -f build/layout/*.mag
-	cat circuits/core.spice circuits/ota.spice circuits/trim_dac.spice | grep -v cparasitic > build/layout/core_lvs.spice
+	cat circuits/core.spice circuits/ota.spice circuits/trim_dac.spice > build/layout/core_lvs.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	$(PYTHON_KLAYOUT) layout/finish_gds.py build/layout/core_raw.gds build/layout/core.gds

@@ -41,16 +41,4 @@ xsink out vbn vssa vssa sg13_hv_nmos w=22u l=2u ng=4  ; 37 uA, slews 2 pF plus C
 * COMPENSATION
 xnull tdn comp vssa rppd w=1u l=36u  ; 9.4 kOhm, near 2/gm of the second stage
 xcomp comp out cap_cmim w=29.4u l=29.4u  ; 1.3 pF for 10 MHz at Gm 82 uS
-
-* WIRING
-* Pair and tail straps are about 20 um of Metal1 at 0.1 fF/um. The Cc bottom plate adds about
-* 0.01 fF/um2 over 860 um2 to the output strap.
-xw_s1 s1 vssa cparasitic c=2f
-xw_s2 s2 vssa cparasitic c=2f
-xw_tail tail vssa cparasitic c=3f
-xw_tail_x tail_x vssa cparasitic c=1f
-xw_vgdeg vgdeg vssa cparasitic c=3f
-xw_vbp vbp vssa cparasitic c=3f
-xw_comp comp vssa cparasitic c=2f
-xw_out out vssa cparasitic c=10f
 .ends ota

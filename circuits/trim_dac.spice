@@ -29,7 +29,6 @@ xinv_p bit_b bit vclk vclk sg13_hv_pmos w=1u l=0.5u  ; static, so small, at the 
 xinv_n bit_b bit vssa vssa sg13_hv_nmos w=0.6u l=0.6u
 xsw_n tdn bit_b group vdda sg13_hv_pmos w=1u l=0.5u  ; small, to keep tdp and tdn light
 xsw_p tdp bit group vdda sg13_hv_pmos w=1u l=0.5u
-xw_bit_b bit_b vssa cparasitic c=1f
 .ends trim_steer
 
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 vbn vbc tdp tdn vclk vdda vssa
@@ -55,16 +54,4 @@ xsteer1 trim1 group1 tdp tdn vclk vdda vssa trim_steer
 xunits1 group1 vbu vssa trim_units2
 xsteer0 trim0 group0 tdp tdn vclk vdda vssa trim_steer
 xunits0 group0 vbu vssa trim_units1
-
-* WIRING
-* vbu runs about 100 um of Metal1 along the unit array at 0.1 fF/um. Each group node collects its
-* units' drains with about 0.5 fF of wire per unit.
-xw_vbu vbu vssa cparasitic c=10f
-xw_ref ref_p vssa cparasitic c=2f
-xw_ref_mid ref_mid vssa cparasitic c=0.5f
-xw_group4 group4 vssa cparasitic c=9f
-xw_group3 group3 vssa cparasitic c=5f
-xw_group2 group2 vssa cparasitic c=3f
-xw_group1 group1 vssa cparasitic c=2f
-xw_group0 group0 vssa cparasitic c=1f
 .ends trim_dac
