@@ -34,9 +34,9 @@ crossings:
 	cat build/crossings/summary.txt
 
 # the OTA's figures at every corner, for doc/ota_design.md
-ota:
+ota: layout
 	$(PYTHON) scripts/ota_variants.py
-	for corner in tt ss_hot ss_cold ff_cold ss_hot_bcs; do $(SIGNOFF) sim $(CONFIG) ota --corner $$corner || exit 1; done
+	for corner in tt ss_hot ss_cold ff_cold ss_hot_bcs; do $(SIGNOFF) sim $(CONFIG) ota --corner $$corner --schematic || exit 1; done
 
 # doc/read_tt.png is generated here from the read bench's waveforms
 plots: read
