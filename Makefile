@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/caycol.toml
+CORE_CONFIG := signoff/core.toml
 
 .PHONY: read shutter light stress vpix-ripple ota crossings plots test unit logic signoff pending
 
@@ -43,8 +44,11 @@ plots: read
 	$(PYTHON) scripts/plot_read.py build/signoff/caycol.sim.read/spec/read/tt/waveforms.dat doc/read_tt.png
 
 # signoff exits 0 only on SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way
-test: unit logic
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: unit logic rules
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(CORE_CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -52,8 +56,9 @@ unit:
 logic:
 	bash tests/logic/run.sh
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
@@ -74,3 +79,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/core.gds doc/core_layout.png
+
+# LU.b and the wide-metal spacing measured on the drawn core; both print before either fails
+.PHONY: rules
+rules: layout
+	@status=0; \
+	$(PYTHON_KLAYOUT) scripts/layout_rules.py lub build/layout/core.gds || status=1; \
+	$(PYTHON_KLAYOUT) scripts/layout_rules.py wide-metal build/layout/core.gds || status=1; \
+	exit $$status

@@ -5,7 +5,10 @@ The plan was reviewed before any design work by reviewers who saw only the speci
 plan. Each finding below was shown with a concrete failing case. The table keeps the case, its
 severity, the fix now in the design, and the test or run that covers it. Findings R11 and R12 come
 from the review of one later change (the photodiode junction, see below), and C1 to C4 from a
-second review of the plan.
+second review of the plan. F1 to F10 come from a review of the first-cut channel, which was read
+as a designer reads it and measured at crossings of the specification's ranges, and D1 to D5 from
+a review of the plan's answers to them. G1 onwards come from a fresh review of the changes made
+while closing the corners and of the core's floorplan.
 
 Findings
 --------
@@ -140,6 +143,150 @@ Findings
        states the shift it gives.
      - benches/row.spice; every read bench resets with rs high. The rs-low shift was run once
        outside CI and is stated in the datasheet.
+   * - F1
+     - high
+     - Read noise at 85 C with the smallest capacitors: 321 uV at ss, 3.0 V, bcs passives and
+       315.6 uV at tt, 3.3 V, 85 C with bcs capacitors, against 300 uV. The slow corners took wcs
+       capacitors, the largest, which hid it. Term by term at ss_hot_bcs: OTA noise frozen at phr
+       231 uV, column (follower and load, two samples) 136 uV, OTA noise frozen at phs 108 uV,
+       island kTC 86 uV, S_in kTC 85 uV, hold 63 uV, slow noise 29 uV.
+     - Fifth corner ss_hot_bcs. Cc of 1.3 pF with Gm raised in step (tail 26 uA, DAC units
+       250 nA), which lowers every OTA term. The column term was half follower flicker noise, so
+       the pixel follower is 3/0.9 um (six times the area). Cs is unchanged.
+     - noise and read rows at all five corners; the noise bench prints each term.
+   * - F2
+     - high
+     - At vdda = 3.6 V the eight clock-driver devices and the ten trim-inverter devices see
+       3.6 V gate-source at L of 0.45 and 0.5 um, above the kit's 3.3 V rating.
+     - The CDS clock drivers and the trim inverters run from vclk (3.0 to 3.3 V), and every device
+       that can see more than 3.0 V gate-source is drawn at 0.6 um (NMOS) or 0.5 um (PMOS),
+       the pixel's reset and select devices included.
+     - ``make stress`` (stress bench, ff_cold): highest gate-source and drain-source voltage of
+       each device group over a dark, a full and a saturated read.
+   * - F3
+     - high
+     - The 31 DAC unit sinks and the DAC reference diode were 16 um long, and the pair, the
+       second-stage devices and the tail were single fingers of 12.9 to 44 um, outside the HV
+       model's valid range.
+     - Fingers for wide devices and at most 10 um of length; the DAC units are single 0.4/10 um
+       devices.
+     - tests/test_circuits.py reads every circuit and fails on a device out of range, with a case
+       file that holds one.
+   * - F4
+     - medium
+     - CMRR and ground rejection were set by the feed of the degeneration diode, not the tail: an
+       ideal feed raised CMRR at ss_hot from 75.3 to 87.0 dB, an ideal tail moved it 0.6 dB.
+     - The feed is one 40/10 um PMOS in weak inversion at half the current (0.85 uA), which
+       saturates in the 0.25 V it has at ss_hot.
+     - OTA bench (``make ota``) with copies whose tail or feed is ideal; the figures are in
+       doc/ota_design.md. The feed still moves CMRR by up to 2.6 dB at ss_hot_bcs, and the tail
+       by under 0.1 dB, so this stays open in signoff/pending.
+   * - F5
+     - medium
+     - The OTA design document quoted CMRR far above 100 dB from gm1 rds5, gave figures from
+       decks that were not committed, and left the tail current, mirror W/L and tail W/L
+       undetermined.
+     - Every figure comes from a committed bench or make target, step 6 is corrected, equations
+       are cited by section, and each step sets one quantity.
+     - doc/ota_design.md; ``make ota`` and the stab bench.
+   * - F6
+     - medium
+     - The ripple bench read only a full read, and the dark read is 0.4 dB worse at tt. Ripple
+       on vpix passes with about 1 dB of rejection.
+     - Dark and full reads, the worse judged. The datasheet states the vpix sensitivity.
+     - ripple bench (``rejection_dark_db``, ``rejection_full_db``); ``make vpix-ripple``.
+   * - F7
+     - low
+     - The next stage's load was a cap_cmim of 1.80 pF at ff_cold (bcs).
+     - A 39 um cap_cmim square, above 2 pF at every corner (``w_next`` in benches/row.spice).
+     - read, stab and core_stab benches.
+   * - F8
+     - medium
+     - Island strays move the dark level by 3 to 4 mV per fF at the column, so 2 fF to phr_t
+       leaves a span of 12.3 mV at ff_cold against spans of 19.4 mV.
+     - Spans kept at 18 mV or more at every corner; the drawn CDS stage must give the island
+       matched strays to both phases of each clock pair.
+     - trim row at every corner.
+   * - F9
+     - low
+     - The stab bench instantiated the blocks directly, so the wiring between OTA and DAC never
+       reached the stability rows.
+     - OTA and DAC form the core (circuits/core.spice), which the stab bench instantiates.
+     - stab bench; core_stab bench of signoff/core.toml.
+   * - F10
+     - low
+     - The ripple amplitude was typed in the deck and its post script, no test ran the offset
+       bench's result path, signoff/pending held two notes that were not open items, and the
+       noise hand check quoted stale figures.
+     - One ``.param`` holds the amplitude, which the deck records beside each change; the notes
+       moved to doc/design_notes.md; the hand check is refreshed.
+     - tests/test_benches.py (amplitude, negative mean), tests/test_offset.py (stubbed simulator
+       and the real trim tester).
+   * - D1
+     - high
+     - A larger Cc at the same Gm stretches the amplify-phase time constant at ss_hot from 110 to
+       142 ns and settling to about 1.53 us.
+     - Gm grows with Cc (tail 26 uA, units 250 nA).
+     - read row at ss_hot.
+   * - D2
+     - medium
+     - A PMOS cascode feed goes triode in the 0.3 V it has at the three 3.0 V corners.
+     - A single long PMOS in weak inversion (see F4).
+     - OTA bench at ss_cold prints the feed's output resistance in place (``feed_mohm``).
+   * - D3
+     - medium
+     - Adding the signed mean of the four ripple phases lets 0.9 mV of amplitude with a mean of
+       -0.4 mV read 32 dB where the true worst is 23.7 dB.
+     - The magnitude of the mean is added.
+     - ripple error tests with a negative mean.
+   * - D4
+     - high
+     - A saturated pixel turns the follower off, and the load pulls the column towards 0 V, so
+       the select device sees 3.6 V gate to channel and S_in's NMOS up to vclk.
+     - A clamp in col_load holds the column near 0.45 V, below the lowest level of a 0.5 V
+       swing, and both devices take rated lengths.
+     - saturated read of the stress bench at ff_cold.
+   * - D5
+     - medium
+     - The plan put the nulling resistor near 2/gm8, and M8 names the degeneration diode, which
+       would put the zero below the GBW.
+     - The resistor is set near 2/gm of the second stage (9.4 kOhm).
+     - stab rows.
+   * - G1
+     - medium
+     - The pair (4 x 28/2 um) adds about 0.2 pF of input capacitance to the island, so the
+       frozen-noise multiplier (Cs + Cp)/Cf is about 1.3 times Cs/Cf at bcs, not 1.07. A noise
+       estimate with a fixed stray would read about 21% low on that term.
+     - None needed in the design. The noise bench takes Cp from the measured noise gain of the
+       amplify configuration, so the island capacitance is measured in place at every corner.
+     - noise bench (``cp_ff``, 116 fF at ss_hot_bcs on the extracted core).
+   * - G2
+     - medium
+     - The 9/1 um mirror at about 16.5 uA has gm near 0.93 to 0.98 Gm, so the excess noise factor
+       falls by only about a fifth, and the hand total at ss_hot_bcs is about 295 uV.
+     - Source resistors on the mirror were tried and dropped: 10 kOhm left the pair's drains
+       0.34 V apart at ss_hot and CMRR fell to 40 dB (doc/design_notes.md). The row is held by
+       the measured estimate, and the follower change takes the column term down.
+     - noise row at all five corners, read on the extracted core.
+   * - G3
+     - low
+     - The feed (23 to 31 MOhm in place at the ss corners) sits in parallel with the cascoded tail,
+       so the feed rather than the tail limits common-mode and ground rejection at the hot corners.
+     - A stack of two 40/10 um devices was tried and lost more to headroom than it gained (CMRR
+       58 dB at ss_hot_bcs). Open: listed in signoff/pending with its figures.
+     - OTA bench (``make ota``), ideal-tail and ideal-feed copies.
+   * - G4
+     - low
+     - A 40/10 um PMOS of four fingers is about 43 um long; with well ties only at its ends, its
+       middle lies about 22 um from a tie.
+     - The core's PMOS rows have well-tie rails along their long sides.
+     - kit DRC of the core; the layout PNG (doc/core_layout.png).
+   * - G5
+     - low
+     - At the plan's assumed ff_cold Gm of 1.33 times typical, 250 nA units give a range of
+       +-15.0 mV with no margin.
+     - The Gm at ff_cold is measured (about 1.0 to 1.1 times typical), not assumed.
+     - trim row at every corner on the extracted core (19.8 mV at ff_cold).
 
 Photodiode junction change
 --------------------------

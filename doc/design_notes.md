@@ -107,6 +107,71 @@ width.
 Fix: the dummy is 1.2 um wide. The mid-code dark level is now 0.2 to 0.7 mV at the four corners
 and the smaller span is 19.4 mV at ff_cold.
 
+## Read noise at 85 C with the smallest capacitors
+
+The first cut read 321 uV at ss_hot_bcs (ss, 3.0 V, 85 C, bcs resistors and capacitors) against
+the specification's 300 uV (noise bench, schematic). The slow corners had taken wcs capacitors,
+the largest, which hid it. Term by term: OTA noise frozen at phr 231 uV, column 136 uV, OTA noise
+frozen at phs 108 uV, island kTC 86 uV, S_in kTC 85 uV, hold 63 uV and slow noise 29 uV. A device
+breakdown of the column term (a .noise run of the bench's hold configuration) showed the pixel
+follower's flicker noise at 65 uV, the follower's and the load sink's channel noise at 35 uV each
+and the ibias diode through vbn at 32 uV, all at the column in one sample.
+
+Fix, in three steps, each run at ss_hot_bcs:
+- The follower is 3/0.9 um, six times the first cut's area, so its flicker noise falls by about
+  2.4 in rms. The column term fell to 105 uV and the total to 306 uV.
+- Cc is 1.3 pF and Gm was raised with it (tail 26 uA, units 250 nA), which lowers every OTA term.
+  The frozen term fell to 199 uV.
+- The estimate is now 281 uV on the extracted core, against a design target of 285 uV.
+
+The OTA's excess noise factor is 4.1 from channel noise at tt on the first cut (5.1 with flicker at
+1 MHz). That figure came from a hand run and is no longer tracked; the noise bench's terms are.
+
+## Source resistors on the mirror
+
+To lower the mirror's share of the OTA noise, 10 kOhm rppd resistors were put in the mirror's
+sources. The noise fell (frozen term 193 uV at ss_hot_bcs), but the mirror diode then sat 0.34 V
+below the second stage's gate: tdp was 1.69 V and tdn 2.03 V at ss_hot, which left M1 with 0.22 V
+of VDS. The pair's unequal output conductance turned common mode into a differential signal, and
+CMRR fell to 40 dB at ss_hot (OTA bench).
+
+Fix: no source resistors. The mirror is 9/1 um, so that its VSG at about 16 uA matches the
+second stage's and the pair's drains sit together (CMRR back to 72 dB at ss_hot_bcs).
+
+## Feed of the degeneration diode
+
+With the first cut's 7.5/1 um feed, an ideal feed raised CMRR at ss_hot from 75.3 to 87.0 dB, so
+the feed and not the tail set common-mode rejection. Four feeds were run (OTA bench, schematic):
+
+| attempt | feed | CMRR at ss_hot_bcs (dB) | with ideal feed | with ideal tail |
+|---|---|---|---|---|
+| 1 | 20/10 um at 1.7 uA | 67.2 | 82.6 | 67.2 |
+| 2 | 20/10 um, diode overdrive lowered to 0.2 V | Gm fell to 22 uS at ss_hot | | |
+| 3 | two 20/10 um in series at 1.7 uA | 58.0 | 83.1 | 58.0 |
+| 4 | 40/10 um at 0.85 uA (kept) | 72.0 | 74.6 | 72.0 |
+
+In attempt 2 the triode devices lost their gate drive at 85 C and left the triode region. In
+attempt 3 the stack needed more than the 0.25 V it has at ss_hot. Attempt 4 runs the feed in weak
+inversion at half the current, so it saturates in the headroom it has, and measures 23 MOhm in
+place at ss_hot_bcs and 31 MOhm at ss_cold.
+
+What is left is not the tail. In a simulation without mismatch the mirror cancels most of the
+tail's common-mode current, so an ideal tail moves CMRR by under 0.1 dB at every corner, while an
+ideal feed still moves it by up to 2.6 dB at the hot corners. The rest is set by the pair's drain
+asymmetry. The item stays open (signoff/pending, ota_cmrr_source).
+
+## Island coupling in the drawn core
+
+The first extraction of the drawn core moved the gain from 3.9993 to 3.9741 at tt (read bench).
+The extracted netlist holds 1.6 fF from inn to out, in parallel with Cf, and 4.2 to 4.5 fF from
+inn to tdp and tdn. The gain error grows by Cpar/Cf, 0.65%, and stays well inside the 2% row.
+Note that a drawn CDS stage will add to this.
+
+## Plan review example R8
+
+The plan's review gave +22 mV fitting to code -1.6 (R8). At the nominal 1.43 mV LSB it fits to
+0.6 and passes, so tests/logic uses readings just beyond each end of the code range instead.
+
 ## Figures against the plan's budgets
 
 The schematic at tt lands near the plan's budgets for swing, gain, power, ripple, trim and phase
