@@ -25,7 +25,7 @@ xin_n1 tdp inn s1 vssa sg13_hv_nmos w=28u l=2u ng=4  ; gm near 190 uS at 12 uA p
 xin_n2 tdp inn s1 vssa sg13_hv_nmos w=28u l=2u ng=4
 xin_p1 tdn inp s2 vssa sg13_hv_nmos w=28u l=2u ng=4
 xin_p2 tdn inp s2 vssa sg13_hv_nmos w=28u l=2u ng=4
-xdeg_n s1 vgdeg tail vssa sg13_hv_nmos w=5.6u l=1u  ; 5.8 kOhm small-signal at 70 mV, sets Gm to 82 uS
+xdeg_n s1 vgdeg tail vssa sg13_hv_nmos w=5.6u l=1u  ; 5.8 kOhm small-signal at 70 mV, sets Gm near 97 uS at tt
 xdeg_p s2 vgdeg tail vssa sg13_hv_nmos w=5.6u l=1u
 xtail_cas tail vbc tail_x vssa sg13_hv_nmos w=15.6u l=1u ng=2  ; same current density as the bias cascodes
 xtail tail_x vbn vssa vssa sg13_hv_nmos w=15.6u l=2u ng=2  ; 5.2 times the ibias diode, 25 uA for the pair and 0.85 uA for the degeneration diode
@@ -40,5 +40,5 @@ xsink out vbn vssa vssa sg13_hv_nmos w=22u l=2u ng=4  ; 37 uA, slews 2 pF plus C
 
 * COMPENSATION
 xnull tdn comp vssa rppd w=1u l=36u  ; 9.4 kOhm, near 2/gm of the second stage
-xcomp comp out cap_cmim w=29.4u l=29.4u  ; 1.3 pF for 10 MHz at Gm 82 uS
+xcomp comp out cap_cmim w=29.4u l=29.4u  ; 1.3 pF, near 12 MHz unity gain at Gm 97 uS
 .ends ota
