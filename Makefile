@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 CORE_CONFIG := signoff/core.toml
 
-.PHONY: read shutter light stress vpix-ripple ota crossings plots test unit logic signoff pending
+.PHONY: read shutter light stress vpix-ripple ota crossings FORCE plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
@@ -21,18 +21,27 @@ vpix-ripple:
 	$(SIGNOFF) sim $(CONFIG) vpix_ripple --corner tt
 
 # each block's shortest bench at the crossings that the lock leaves out; every figure, failures
-# too, lands in build/crossings/summary.txt for doc/crossings.md
+# too, lands in build/crossings/summary.txt for doc/crossings.md. Runs are independent, so
+# `make -j4 crossings` runs four at once.
 CROSSINGS := ff_hot_low ss_cold_high ss_cold_bcs ff_cold_wcs tt_hot_high ff_cold_vclk_low
-crossings:
-	mkdir -p build/crossings
+CROSSING_BENCHES := read stab trim noise
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_LOGS)
 	: > build/crossings/summary.txt
-	for corner in $(CROSSINGS); do for bench in read stab trim noise; do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
-	    > build/crossings/$$bench.$$corner.log 2>&1; \
-	  grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log >> build/crossings/summary.txt \
-	    || echo "$$bench $$corner: no figures, see build/crossings/$$bench.$$corner.log" >> build/crossings/summary.txt; \
-	done; done
+	for log in $(CROSSING_LOGS); do \
+	  name=$$(basename $$log .log); bench=$${name%%.*}; \
+	  grep -E "^$$bench |^row " $$log >> build/crossings/summary.txt \
+	    || echo "$$name: no figures, see $$log" >> build/crossings/summary.txt; \
+	done
 	cat build/crossings/summary.txt
+
+build/crossings/%.log: FORCE layout
+	mkdir -p build/crossings
+	-$(SIGNOFF) sim benches/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 \
+	  --out build/crossings/$* > $@ 2>&1
+
+FORCE:
 
 # the OTA's figures at every corner, for doc/ota_design.md
 ota: layout

@@ -21,11 +21,11 @@ xdeg_ref vgdeg vgdeg tail vssa sg13_hv_nmos w=0.8u l=5u  ; 0.35 V overdrive at 0
 
 * INPUT PAIR
 * each side is two halves of a cross-quad
-xin_n1 tdp inn s1 vssa sg13_hv_nmos w=28u l=2u ng=4  ; gm near 190 uS at 12 uA per side, long for output resistance
+xin_n1 tdp inn s1 vssa sg13_hv_nmos w=28u l=2u ng=4  ; wide, so its gm stands well above the triode conductance; long for output resistance
 xin_n2 tdp inn s1 vssa sg13_hv_nmos w=28u l=2u ng=4
 xin_p1 tdn inp s2 vssa sg13_hv_nmos w=28u l=2u ng=4
 xin_p2 tdn inp s2 vssa sg13_hv_nmos w=28u l=2u ng=4
-xdeg_n s1 vgdeg tail vssa sg13_hv_nmos w=5.6u l=1u  ; 5.8 kOhm small-signal at 70 mV, sets Gm near 97 uS at tt
+xdeg_n s1 vgdeg tail vssa sg13_hv_nmos w=5.6u l=1u  ; triode, sets Gm near 97 uS at tt (OTA bench)
 xdeg_p s2 vgdeg tail vssa sg13_hv_nmos w=5.6u l=1u
 xtail_cas tail vbc tail_x vssa sg13_hv_nmos w=15.6u l=1u ng=2  ; same current density as the bias cascodes
 xtail tail_x vbn vssa vssa sg13_hv_nmos w=15.6u l=2u ng=2  ; 5.2 times the ibias diode, 25 uA for the pair and 0.85 uA for the degeneration diode

@@ -125,7 +125,9 @@ Findings
        reaches them.
      - The OTA and trim DAC become one core subcircuit with a schematic and an extracted version,
        and every binding row runs with the extracted one.
-     - Not built yet. The rule and the case are on the pending list (``extracted_core``).
+     - ``signoff run signoff/caycol.toml``, which runs every bench on the core drawn by
+       layout/core.tcl and extracted (``[[cell]] core``); DRC and LVS of the core in
+       ``signoff run signoff/core.toml``.
    * - C3
      - medium
      - Spans counted from the mid code cancel the systematic dark offset, so a corner with spans
@@ -243,9 +245,11 @@ Findings
      - high
      - A saturated pixel turns the follower off, and the load pulls the column towards 0 V, so
        the select device sees 3.6 V gate to channel and S_in's NMOS up to vclk.
-     - A clamp in col_load holds the column near 0.45 V, below the lowest level of a 0.5 V
-       swing, and both devices take rated lengths.
-     - saturated read of the stress bench at ff_cold.
+     - A clamp in col_load holds the column near 0.43 V, below the lowest level of a 0.5 V
+       swing. The clamp needs a moment to catch a fast fall, and a saturated read clips out to
+       0 V, so every device that still sees more than 3.0 V (the select device, S_in's and S_rst's
+       NMOS, the S_rst dummy, the clock drivers) takes the rated length.
+     - saturated read of the stress bench at ff_cold (``make stress``), figures in the datasheet.
    * - D5
      - medium
      - The plan put the nulling resistor near 2/gm8, and M8 names the degeneration diode, which
@@ -259,7 +263,7 @@ Findings
        estimate with a fixed stray would read about 21% low on that term.
      - None needed in the design. The noise bench takes Cp from the measured noise gain of the
        amplify configuration, so the island capacitance is measured in place at every corner.
-     - noise bench (``cp_ff``, 116 fF at ss_hot_bcs on the extracted core).
+     - noise bench (``cp_ff``, 135 fF at ss_hot_bcs on the extracted core).
    * - G2
      - medium
      - The 9/1 um mirror at about 16.5 uA has gm near 0.93 to 0.98 Gm, so the excess noise factor
@@ -273,7 +277,9 @@ Findings
      - The feed (23 to 31 MOhm in place at the ss corners) sits in parallel with the cascoded tail,
        so the feed rather than the tail limits common-mode and ground rejection at the hot corners.
      - A stack of two 40/10 um devices was tried and lost more to headroom than it gained (CMRR
-       58 dB at ss_hot_bcs). Open: listed in signoff/pending with its figures.
+       58 dB at ss_hot_bcs). The runs show the feed worth 2.6 dB of CMRR at the hot corners and
+       neither feed nor tail worth more than 0.1 dB of ground rejection, so the pair's drain
+       asymmetry sets what is left. Open: listed in signoff/pending with its figures.
      - OTA bench (``make ota``), ideal-tail and ideal-feed copies.
    * - G4
      - low
@@ -286,7 +292,7 @@ Findings
      - At the plan's assumed ff_cold Gm of 1.33 times typical, 250 nA units give a range of
        +-15.0 mV with no margin.
      - The Gm at ff_cold is measured (about 1.0 to 1.1 times typical), not assumed.
-     - trim row at every corner on the extracted core (19.8 mV at ff_cold).
+     - trim row at every corner on the extracted core (19.0 mV at ff_cold).
 
 Photodiode junction change
 --------------------------

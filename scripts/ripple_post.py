@@ -26,10 +26,10 @@ def main(folder):
         errors[read] = ripple_error(*changes)
 
     # RIPPLE AMPLITUDE
-    # every rippled run measured the same vdda swing, or the runs are not comparable
+    # every rippled run measured the same supply swing, or the runs are not comparable
     ripple_mv = sum(amplitudes) / len(amplitudes)
     if ripple_mv <= 0:
-        raise ValueError(f"no ripple on vdda ({ripple_mv} mV)")
+        raise ValueError(f"no ripple on the rippled supply ({ripple_mv} mV)")
     if max(amplitudes) - min(amplitudes) > AMPLITUDE_TOLERANCE * ripple_mv:
         raise ValueError(f"ripple amplitudes differ between runs: {amplitudes}")
     print(f"ripple_mv = {ripple_mv:.4f}")

@@ -23,106 +23,118 @@ swing.
 | block | file | ports |
 |---|---|---|
 | pixel3t | circuits/pixel3t.spice | rs rst pd col vpix vssa |
-| col_load | circuits/col_load.spice | col vbn vbc vssa |
-| cds_stage | circuits/cds_stage.spice | col inn out phr phs vdda vssa |
+| col_load | circuits/col_load.spice | col vbn vbc vdda vssa |
+| cds_stage | circuits/cds_stage.spice | col inn out phr phs vclk vdda vssa |
 | ota | circuits/ota.spice | inp inn out tdp tdn ibias vbn vbc vdda vssa |
-| trim_dac | circuits/trim_dac.spice | trim4 trim3 trim2 trim1 trim0 vbn vbc tdp tdn vdda vssa |
-| caycol (top) | circuits/caycol.spice | col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vdda vssa |
+| trim_dac | circuits/trim_dac.spice | trim4 trim3 trim2 trim1 trim0 vbn vbc tdp tdn vclk vdda vssa |
+| core | circuits/core.spice, layout/core.tcl | inp inn out trim4 trim3 trim2 trim1 trim0 ibias vbn vbc vclk vdda vssa |
+| caycol (top) | circuits/caycol.spice | col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda vssa |
 
-The OTA's sizing steps are in doc/ota_design.md, the row timing and pins in doc/datasheet.md.
+The OTA and the trim DAC form the core, the one drawn block. layout/core.tcl places the kit's
+device generators in Magic (a cross-quad input pair with dummies, an interdigitated mirror, the DAC
+units in a common-centroid array with dummies, Cc and the nulling resistor) and wires them by
+explicit paths. The channel runs the extracted core in every bench. The OTA's sizing steps are in
+doc/ota_design.md, the pins, timing and corner figures in doc/datasheet.md.
 
-## Results at typical
+![drawn core](doc/core_layout.png)
 
-Every figure below is from the schematic (no layout is drawn yet), at tt (3.3 V, 27 C), made by
-`signoff sim signoff/caycol.toml BENCH --corner tt` with the bench named in the table. The offset
-figures come from the 20 fixed-seed mismatch samples of that bench.
+## Results
 
-| figure | limit | tt | bench |
-|---|---|---|---|
-| output swing, dark to full 0.5 V read (function_tt) | 1.96 to 2.04 V | 2.000 V | read |
-| CDS gain | 3.92 to 4.08 | 3.9994 | read |
-| settling to 2 mV of a 2 V step into 2 pF | at most 1.5 us | 0.58 us | read |
-| power per column | at most 320 uW | 265 uW | read |
-| ripple rejection, 20 mV at 100 kHz, column-referred | at least 24 dB (32 stretch) | 29.5 dB | ripple |
-| INL, share of the 0.5 V swing | at most 0.2% | 0.0024% | inl |
-| read noise, column-referred (estimate) | at most 300 uV rms | 269 uV | noise |
-| trim span below zero offset | at least 15 mV | 22.2 mV | trim |
-| trim span above zero offset | at least 15 mV | 21.4 mV | trim |
-| dark offset after trim, worst of 20 samples | at most 1.5 mV | 0.78 mV | offset |
-| dark offset before trim, sigma of 20 samples | at most 4 mV (stretch) | 0.83 mV | offset |
-| phase margin, amplify phase | at least 60 deg | 87.7 deg | stab |
-| phase margin, reset phase | at least 45 deg | 58.1 deg | stab |
-| model against transistors, dark and full | at most 2 mV | not built | model |
-| logic bench failures, unknowns after reset | 0 | not built | logic |
-| trim_engine slack at slow and fast corners, violations | at least 0 ns, 0 | not built | flow |
+Every figure below comes from the channel with the core drawn and extracted and the pixel, column
+load and CDS stage as schematics, made by `signoff sim signoff/caycol.toml BENCH --corner C` for
+each of the five corners of the lock (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs). The worst corner is
+given; doc/datasheet.md holds every corner. The offset figures come from the 20 fixed-seed
+mismatch samples of the offset bench at tt.
+
+| figure | limit | design target | worst | at | bench |
+|---|---|---|---|---|---|
+| output swing, dark to full 0.5 V read | 1.96 to 2.04 V | | 1.985 V | ss_hot_bcs | read |
+| CDS gain | 3.92 to 4.08 | | 3.971 | ss_hot_bcs | read |
+| settling to 2 mV of a 2 V step into 2 pF | at most 1.5 us | | 0.89 us | ss_hot | read |
+| power per column (tt row) | at most 320 uW | | 288 uW at tt, 315 uW at ff_cold | | read |
+| ripple rejection, 20 mV at 100 kHz on vdda | at least 24 dB (32 stretch) | 27 dB | 27.3 dB | ff_cold | ripple |
+| INL, share of the 0.5 V swing | at most 0.2% | | 0.0014% | ss_hot_bcs | inl |
+| read noise, column-referred (estimate) | at most 300 uV rms | 285 uV | 282 uV | ss_hot_bcs | noise |
+| trim span below zero offset | at least 15 mV | 18 mV | 21.6 mV | ff_cold | trim |
+| trim span above zero offset | at least 15 mV | 18 mV | 19.0 mV | ff_cold | trim |
+| dark offset after trim, worst of 20 samples | at most 1.5 mV | | 0.66 mV | tt | offset |
+| dark offset before trim, sigma of 20 samples | at most 4 mV (stretch) | | 0.84 mV | tt | offset |
+| phase margin, amplify phase | at least 60 deg | | 87.2 deg | ff_cold | stab |
+| phase margin, reset phase | at least 45 deg | 50 deg | 52.1 deg | ss_hot_bcs | stab |
+| phase margin of the core in unity gain, 2 pF | at least 45 deg | | 56.6 deg | ss_hot_bcs | core_stab (signoff/core.toml) |
+| model against transistors, dark and full | at most 2 mV | | not built | | model |
+| logic bench failures, unknowns after reset | 0 | | not built | | logic |
+| trim_engine slack at slow and fast corners, violations | at least 0 ns, 0 | | not built | | flow |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds .noise of three static switch configurations to the computed kTC
-of every sampling event (doc/design_notes.md, Read noise hand check).
+of every sampling event (doc/design_notes.md, Read noise hand check). The stretch ripple row of
+32 dB is missed at every corner.
 
-The same benches were run once at each corner of the lock, on the schematic, with
-`signoff sim signoff/caycol.toml BENCH --corner C`. Every binding row is met wherever the lock holds it. The
-stretch ripple row of 32 dB is missed at every corner. Power and mismatch are held at tt alone.
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| swing (V) | 2.000 | 1.999 | 1.997 | 2.000 |
-| gain | 3.9994 | 3.9991 | 3.9993 | 3.9995 |
-| settling (us) | 0.58 | 0.94 | 0.66 | 0.57 |
-| power (uW) | 265 | 242 | 241 | 289 |
-| ripple rejection (dB) | 29.5 | 30.3 | 30.0 | 27.6 |
-| INL (%) | 0.0024 | 0.0011 | 0.0017 | 0.0039 |
-| read noise, estimate (uV) | 269 | 288 | 245 | 265 |
-| trim span below / above zero offset (mV) | 22.2 / 21.4 | 27.1 / 25.9 | 22.1 / 21.0 | 19.5 / 19.5 |
-| phase margin, amplify / reset (deg) | 87.7 / 58.1 | 88.3 / 60.0 | 89.0 / 61.6 | 86.9 / 55.6 |
+The drawn core covers 9083 um2 with 771 fF of extracted wiring capacitance
+(signoff's core.area_um2 and core.wiring_fF from `signoff run signoff/core.toml`). It passes the
+kit's DRC and LVS there. Two rules that the kit's decks leave to us are measured by
+scripts/layout_rules.py (`make rules`): every N+ area outside a well lies within 11.7 um of a
+substrate tie against 20 um (LU.b), and the tightest space beside a wide line is 0.200 um above
+its rule on Metal1, with no violation on any layer.
 
 Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
 ## Commands
 
     make read     # a dark and a full read at typical, with every figure of the read bench
-    make test     # CI's checks: unit tests, logic tests, signoff run, then the open items
+    make layout   # the drawn core into build/layout (GDS, and the schematic that LVS compares)
+    make test     # CI's checks: unit tests, logic tests, layout rules, both signoff runs, then the open items
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice,
-Icarus Verilog, yosys and the ihp-sg13g2 kit under PDK_ROOT. The last line that signoff prints is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which `make test` prints after the verdict.
+Magic, KLayout's Python module, Icarus Verilog, yosys and the ihp-sg13g2 kit under PDK_ROOT. The
+last line that signoff prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in signoff/pending, which `make test` prints after the
+verdicts.
 
-Three more targets run benches that no row judges, outside CI:
+More targets run benches that no row judges, outside CI:
 
 | target | what it runs |
 |---|---|
+| `make stress` | dark, full, saturated and dark reads at ff_cold, with the highest gate-source, gate-drain and drain-source voltage of each device group |
+| `make vpix-ripple` | a full read with 20 mV at 100 kHz on vpix, stated in the datasheet |
+| `make ota` | the OTA bench at every corner on the schematic: Gm, open-loop gain, CMRR, ground and supply rejection, with ideal-tail and ideal-feed copies |
+| `make crossings` | read, stab, trim and noise at six crossings of the ranges that the lock leaves out (doc/crossings.md); `make -j4 crossings` runs four at once |
 | `make shutter` | the dark-level shift of a frame reset with rs low, stated in the datasheet |
 | `make light` | a full read with the light left on, which shows the reset-sample ramp |
+| `make rules` | the LU.b and wide-metal scripts on the drawn core |
 | `make plots` | the read bench, then doc/read_tt.png from its waveforms (needs matplotlib) |
+| `make layout-png` | doc/core_layout.png from the drawn core |
 
 ## CPU time
 
-User CPU seconds of one run of each bench at each corner on this machine, from the `signoff sim`
-runs above (kit loading included). The offset bench runs at tt only, once for each of its 20
-samples.
+Wall seconds of each single-threaded ngspice run on the extracted core, with six runs at once on
+the 8 cores of this machine (kit loading and extraction included), from the runs of the table
+above.
 
-| bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| read | 16 | 22 | 20 | 23 |
-| ripple | 27 | 23 | 36 | 26 |
-| inl | 26 | 23 | 34 | 26 |
-| noise | 9 | 6 | 13 | 8 |
-| stab | 5 | 6 | 16 | 6 |
-| trim | 13 | 12 | 16 | 13 |
-| offset, 20 samples | 368 in all | | | |
+| bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| read | 127 | 107 | 116 | 132 | 107 |
+| ripple | 142 | 139 | 143 | 154 | 130 |
+| inl | 250 | 270 | 231 | 135 | 229 |
+| noise | 24 | 20 | 21 | 19 | 13 |
+| stab | 19 | 15 | 16 | 11 | 15 |
+| trim | 64 | 54 | 64 | 70 | 62 |
+| core_stab (signoff/core.toml) | 3 | 3 | 3 | 3 | 3 |
 
-That is about 13 CPU minutes for the schematic rows. The whole `make test` took 2 minutes of wall
-time on 8 cores.
+That is about 50 minutes of single-thread time for the channel's rows at the five corners. The
+offset bench runs at tt only, one run for each of its 20 samples, and took 1539 CPU seconds (555
+seconds of wall time on 3 cores).
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
-| benches/ | plain ngspice decks, the row timing (row.spice) and the photodiode bench model |
-| scripts/ | the offset command bench and the measurement code that the benches' post scripts use |
+| layout/ | the Magic script of the drawn core and the GDS finishing step |
+| benches/ | plain ngspice decks, the row timing (row.spice), the photodiode bench model and the crossing corners |
+| scripts/ | the offset command bench, the measurement code of the post scripts, the layout rule scripts and the plot scripts |
 | rtl/, tb/ | the trim procedure (trim_engine) and its tester sequence |
-| tests/ | unit tests of the measurement code, the Icarus tests of the trim procedure, their inputs |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design notes, OTA design, datasheet |
+| tests/ | unit tests of the measurement and rule code, the Icarus tests of the trim procedure, their inputs and planted faults |
+| signoff/ | the locked limits, the configurations of the channel and the core, and the pending list |
+| doc/ | design review, design notes, OTA design, crossings, datasheet |

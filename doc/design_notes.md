@@ -50,38 +50,39 @@ noise on Cs is frozen into the island at phr and again at phs, like the column's
 three instants are taken as uncorrelated and the terms add in power. Below 50 kHz the bench weights
 the spectra with the exact phases, which gives 1 at 0 Hz (the OTA offset at out).
 
-We check each term by hand at 85 C (kT = 4.94e-21 J) with Cs = 1.0 pF, Cf = 0.25 pF, Cp = 44 fF
-and a column of 2.0 pF. The OTA terms use a single pole with Gm = 63 uS, an excess noise factor of
-4 and a unity-gain frequency of 10 MHz, which gives 35 nV/rtHz and 140 uV rms in unity gain. All
-figures are referred to the column line, and the bench figures come from the schematic at ss_hot.
+We check each term by hand at 85 C (kT = 4.94e-21 J) with Cs = 1.0 pF, Cf = 0.25 pF, the
+bench's island parasitic Cp = 136 fF (mostly the input pair's gate) and a column of 2.0 pF. The
+OTA terms use a single pole with an excess noise factor n of 4 and Cc = 1.3 pF, so the OTA's
+output noise in unity gain is sqrt(n kT/Cc) = 123 uV rms whatever Gm is. All figures are referred
+to the column line, and the bench figures come from the noise bench at ss_hot on the extracted core
+(`signoff sim signoff/caycol.toml noise --corner ss_hot`).
 
 | term | hand formula | hand (uV) | bench (uV) | budget (uV) |
 |---|---|---|---|---|
-| OTA frozen at phr | 140 (Cs + Cp)/Cs | 147 | 189 | 190 |
-| OTA frozen at phs | 140 sqrt(Cf/(Cs + Cf + Cp)) | 62 | 91 | none |
-| island kTC | sqrt(kT (Cs + Cf + Cp))/Cs | 80 | 76 | 70 |
+| OTA frozen at phr | 123 (Cs + Cp)/Cs | 140 | 176 | 190 |
+| OTA frozen at phs | 123 sqrt(Cf/(Cs + Cf + Cp)) | 52 | 91 | none |
+| island kTC | sqrt(kT (Cs + Cf + Cp))/Cs | 83 | 78 | 70 |
 | S_in kTC, two samples | sqrt(2 kT Cs Ccol/(Cs + Ccol))/Cs | 81 | 77 | 55 (one sample) |
-| column, two samples | sqrt(2 kT/Ccol), before the devices' excess noise | 70 | 127 | 55 |
-| hold, Cs in series with its floating plate | 140 sqrt((Cf + Cp + 12 fF)/Cf)/4 | 39 | 51 | 45 |
-| slow noise below 50 kHz | | | 31 | 30 |
-| total | | 239 with the bench's column | 274 | 225 |
+| column, two samples | sqrt(2 kT/Ccol), before the devices' excess noise | 70 | 95 | 55 |
+| hold, Cs in series with its floating plate | 123 sqrt((Cf + Cp + 12 fF)/Cf)/4 | 39 | 49 | 45 |
+| slow noise below 50 kHz | | | 19 | 30 |
+| total | | 215 with the bench's column | 251 | 225 |
 
 The kTC terms agree within the unit capacitance, which is about 275 fF at wcs. The island figure
-treats col and out as AC grounds, so it errs high. The OTA terms are 30% to 45% above the
-single-pole estimate. The island density at typical is 38 nV/rtHz against 32 nV/rtHz by hand, and
-the mirror load and the degeneration devices give 45% of the reset-phase island power while the
-input pair gives 7%, so the OTA's excess noise factor is nearer 5.5 than 4. The column term is
-measured with S_in open, where only the 2 pF wire loads the follower, which is pessimistic by
-about 20% in rms against the 3 pF seen at the samples. At typical the follower gives 55% of the column
-power, the load sink 14% and the ibias diode through vbn 12%.
+treats col and out as AC grounds, so it errs high. The OTA noise frozen at phr is 26% above the
+single-pole figure, an effective excess noise factor near 6.3, because the mirror and degeneration
+devices add to the pair's noise and the reset-phase loop peaks at its 60 deg margin. The frozen
+term at phs is further above its hand figure, because the amplify-phase loop is slower than the
+single pole assumes and the bench integrates the whole band. The column term carries the
+follower's and the load's excess noise.
 
-The estimate is 254 uV at tt and 274 uV at ss_hot against the specification's 300 uV. Two terms
-that the budget does not carry (the OTA noise frozen at phs and the S_in sample at phr) are
-included. Moving the top of the band from 1 GHz to 100 MHz or 10 GHz changes the tt figure to
-251 or 260 uV. Before the figures were trusted, the nulling rppd was seen to make noise in .noise
-(44 uV of the 193 uV island total in the reset configuration at tt). The bench itself checks that
-each fully-on switch adds positive channel noise and that the open-island operating points sit at
-the dark level, and it withholds read_noise_uv when a check fails.
+The estimate is 236 uV at tt, 251 uV at ss_hot and 282 uV at ss_hot_bcs (noise bench, extracted
+core), against the specification's 300 uV and the 285 uV design target. Two terms that the budget
+does not carry (the OTA noise frozen at phs and the S_in sample at phr) are included. The bench
+itself checks that each fully-on switch adds positive channel noise and that the open-island
+operating points sit at the dark level, and it withholds read_noise_uv when a check fails. Before
+the figures were trusted, the nulling rppd was seen to make noise in .noise, so the estimate
+includes it.
 
 ## Row-to-row memory from the charge tolerance
 
@@ -122,7 +123,8 @@ Fix, in three steps, each run at ss_hot_bcs:
   2.4 in rms. The column term fell to 105 uV and the total to 306 uV.
 - Cc is 1.3 pF and Gm was raised with it (tail 26 uA, units 250 nA), which lowers every OTA term.
   The frozen term fell to 199 uV.
-- The estimate is now 281 uV on the extracted core, against a design target of 285 uV.
+- With the CDS switches at their rated lengths, the estimate is 282 uV on the extracted core
+  (noise bench, ss_hot_bcs), against a design target of 285 uV.
 
 The OTA's excess noise factor is 4.1 from channel noise at tt on the first cut (5.1 with flicker at
 1 MHz). That figure came from a hand run and is no longer tracked; the noise bench's terms are.
@@ -167,6 +169,36 @@ The extracted netlist holds 1.6 fF from inn to out, in parallel with Cf, and 4.2
 inn to tdp and tdn. The gain error grows by Cpar/Cf, 0.65%, and stays well inside the 2% row.
 Note that a drawn CDS stage will add to this.
 
+## Gate stress after a saturated read
+
+The first run of the stress bench (`make stress`, ff_cold, extracted core) showed the clamp doing
+its job, with the column held at 0.43 V, but three CDS devices still above 3.0 V gate-source at
+lengths below the rated ones. A saturated read clips out to 0 V and drags the column to 0.29 V
+for a moment before the clamp catches it. S_in's NMOS then saw 3.18 V, S_rst's NMOS 3.26 V when
+the next reset closed onto the clipped output, and the PMOS dummy 3.17 V while the island sat low.
+All three were drawn at the minimum length (0.45 um NMOS, 0.4 um PMOS).
+
+Fix: the three take the rated lengths (0.6 um NMOS, 0.5 um PMOS) at the gate area they had, so
+their channel charge and the trim balance stay close. The trim spans at ff_cold moved from 20.7
+and 19.8 mV to 21.5 and 19.0 mV (trim bench, extracted core), and the reset-phase margin rose by
+1 to 2 deg at every corner (stab bench).
+
+## Supply ripple through the switch wells
+
+After the redesign for noise, ripple rejection was 26.4 dB at ff_cold and 26.5 dB at ss_hot_bcs
+(ripple bench, extracted core), below the 27 dB design target. A copy of the ripple bench with a
+separate supply for each block, run once at ff_cold and not kept in the repository, split the
+column-referred error of 0.96 mV as follows: the core 0.84 mV, the CDS stage's PMOS wells 0.11 mV
+and the column load 0.02 mV. Within the core, the OTA gave nearly all of it and the trim DAC
+0.03 mV (schematic core). The OTA's supply rejection at 100 kHz is its open-loop gain there,
+because the Miller capacitor makes the second stage follow vdda above the dominant pole. The wells
+of S_rst's PMOS and its dummy sit on the island, which holds the CDS difference.
+
+Fix: those two wells are tied to vclk, which carries no ripple. The island never rises above vclk,
+and out rises above it only in overload. Ripple rejection is now 27.3 dB at ff_cold and 27.7 dB at
+ss_hot_bcs. The core's share is a property of the Miller OTA and is what keeps the 32 dB stretch
+row out of reach (signoff/pending).
+
 ## Plan review example R8
 
 The plan's review gave +22 mV fitting to code -1.6 (R8). At the nominal 1.43 mV LSB it fits to
@@ -174,19 +206,19 @@ The plan's review gave +22 mV fitting to code -1.6 (R8). At the nominal 1.43 mV 
 
 ## Figures against the plan's budgets
 
-The schematic at tt lands near the plan's budgets for swing, gain, power, ripple, trim and phase
-margin (README). Three figures are far from their budgets.
-- Settling is 0.58 us at tt and 0.94 us at ss_hot against a budgeted 1.3 us at ss_hot. The
-  amplify-phase loop closes at 1.8 MHz at tt (stab bench), a time constant of 87 ns, so the 2 mV
-  band takes about 0.6 us. The budget added the 0.2 us reset pulse and 0.25 us of slew to 7.5 time
-  constants of 110 ns in series, while the output follows the column during the reset pulse.
-- INL is 0.002% at tt against a budgeted 0.1%. The budget assumed the gain error to change over
-  the swing as much as the 1% loop-gain error itself, but the OTA keeps 80 dB of open-loop gain
-  at out = 0.5 V and 84 dB at 2.5 V (doc/ota_design.md). The gain reads 3.9995 (read bench, tt), so
-  the loop-gain error is near 0.01% and changes far less over the swing.
-- Read noise is 269 uV at tt and 288 uV at ss_hot against a budgeted 225 uV. The bench carries two
-  terms that the budget leaves out (the OTA noise frozen at phs and the S_in sample at phr), the
-  column term is taken with only the 2 pF wire on the follower, and the OTA's excess noise factor
-  is 4.1 from channel noise alone (5.1 with flicker at 1 MHz) against the plan's 4. The row keeps
-  4% of margin at ss_hot, so any further OTA noise needs a look at the mirror and degeneration
-  devices, which give 45% of the reset-phase island power.
+With the core extracted, the channel lands near the plan's budgets for swing, power, trim, ripple
+and phase margin (README). Three figures are far from their budgets.
+- Settling is 0.63 us at tt and 0.89 us at ss_hot against a budgeted 1.3 us at ss_hot (read bench,
+  extracted core). The amplify-phase loop closes at 2.0 MHz at tt (stab bench), a time constant of
+  80 ns, so the 2 mV band takes about 0.6 us. The budget added the 0.2 us reset pulse and 0.25 us
+  of slew to 7.5 time constants of 110 ns in series, while the output follows the column during the
+  reset pulse.
+- INL is 0.0014% at tt against a budgeted 0.1% (inl bench). The budget assumed the gain error to
+  change over the swing as much as the loop-gain error itself, but the OTA keeps about 80 dB of
+  open-loop gain at out = 0.5 V and 84 dB at 2.5 V (OTA bench, tt, schematic). The gain of 3.974
+  at tt is 0.65% low mostly from the extracted 1.6 fF beside Cf, a fixed ratio that does not
+  change over the swing.
+- Read noise is 236 uV at tt and 282 uV at ss_hot_bcs against a budgeted 225 uV. The bench carries
+  two terms that the budget leaves out (the OTA noise frozen at phs and the S_in sample at phr),
+  and the OTA's effective excess noise factor is near 6 against the plan's 4 (Read noise hand
+  check).
