@@ -124,7 +124,8 @@ above.
 
 That is about 50 minutes of single-thread time for the channel's rows at the five corners. The
 offset bench runs at tt only, one run for each of its 20 samples, and took 1539 CPU seconds (555
-seconds of wall time on 3 cores).
+seconds of wall time on 3 cores). The whole of .ci/run (`make test`) took 538 seconds of wall time on a clean
+clone with the 8 cores of this machine.
 
 ## Repository
 
