@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -189,6 +190,28 @@ def read_table(path, columns):
             raise ValueError(f"{path}: {len(fields)} fields in {line!r}, not {columns}")
         rows.append([_finite_number(field, f"{path}: {field!r}") for field in fields])
     return rows
+
+
+def netlist_lines(text, titled=False):
+    """Lines of a SPICE netlist with '+' continuations joined and comments dropped.
+
+    Returns (first line number, text) pairs. A deck's first line is its title, whatever it
+    holds, so `titled` leaves it out.
+    """
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        if titled and number == 1:
+            continue
+        stripped = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"line {number}: continuation without a line to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+        else:
+            lines.append((number, stripped))
+    return lines
 
 
 def run_post(main, name):

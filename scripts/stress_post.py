@@ -4,7 +4,7 @@ from fnmatch import fnmatch
 
 import numpy as np
 
-from measure import run_post
+from measure import netlist_lines, run_post
 
 MOS = re.compile(r"^sg13_(?:hv|lv)_([np])mos$")
 PASSIVES = {"cparasitic", "cap_cmim", "rppd", "rhigh", "rsil", "dantenna", "dpantenna", "ptap1", "ntap1"}
@@ -30,25 +30,6 @@ BY_PATH = (
 CORE = "xchannel.xcore."
 
 
-def logical_lines(path, titled):
-    """Lines of a SPICE file in lower case, continuations joined, comments dropped.
-
-    A deck's first line is its title, whatever it holds.
-    """
-    lines = []
-    for raw in path.read_text().splitlines()[1 if titled else 0:]:
-        text = re.sub(r"\s;.*$|\s\$.*$", "", raw).strip().lower()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise ValueError(f"{path.name}: continuation without a line")
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    return lines
-
-
 def positional(line):
     """The tokens of an element or .subckt line that are not parameter assignments."""
     line = re.sub(r"\s*=\s*", "=", line)
@@ -64,7 +45,10 @@ def read_netlist(folder):
         path = folder / name
         if not path.is_file():
             raise ValueError(f"{name}: no such file")
-        lines = logical_lines(path, titled=name == "run.sp")
+        try:
+            lines = [line.lower() for _, line in netlist_lines(path.read_text(), titled=name == "run.sp")]
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
         current = None
         in_control = False
         for line in lines:

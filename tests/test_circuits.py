@@ -1,9 +1,13 @@
 import pathlib
 import re
+import sys
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from measure import netlist_lines  # noqa: E402
 
 # HV MOS model range in um, from the header of the kit's sg13g2_moshv_parm.lib
 LENGTH_RANGE = {"sg13_hv_nmos": (0.45, 10.0), "sg13_hv_pmos": (0.40, 10.0)}
@@ -24,27 +28,10 @@ def spice_number(text):
     return float(mantissa) * SCALES.get(scale, 1.0)
 
 
-def logical_lines(text):
-    """Lines of a netlist with '+' continuations joined, as (first line number, text)."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
-        stripped = line.lstrip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError(f"line {number}: continuation without a line to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
-
-
 def mos_devices(text):
     """HV MOS instances of a netlist as (line number, name, model, parameters)."""
     devices = []
-    for number, line in logical_lines(text):
+    for number, line in netlist_lines(text):
         tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
         if not tokens[0].startswith("x"):
             continue
