@@ -46,25 +46,25 @@ each of the five corners of the lock (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs).
 given; doc/datasheet.md holds every corner. The offset figures come from the 20 fixed-seed
 mismatch samples of the offset bench at tt.
 
-| figure | limit | design target | worst | at | bench |
-|---|---|---|---|---|---|
-| output swing, dark to full 0.5 V read | 1.96 to 2.04 V | | 1.985 V | ss_hot_bcs | read |
-| CDS gain | 3.92 to 4.08 | | 3.971 | ss_hot_bcs | read |
-| settling to 2 mV of a 2 V step into 2 pF | at most 1.5 us | | 0.89 us | ss_hot | read |
-| power per column (tt row) | at most 320 uW | | 288 uW at tt, 315 uW at ff_cold | | read |
-| ripple rejection, 20 mV at 100 kHz on vdda | at least 24 dB (32 stretch) | 27 dB | 27.3 dB | ff_cold | ripple |
-| INL, share of the 0.5 V swing | at most 0.2% | | 0.0014% | ss_hot_bcs | inl |
-| read noise, column-referred (estimate) | at most 300 uV rms | 285 uV | 282 uV | ss_hot_bcs | noise |
-| trim span below zero offset | at least 15 mV | 18 mV | 21.6 mV | ff_cold | trim |
-| trim span above zero offset | at least 15 mV | 18 mV | 19.0 mV | ff_cold | trim |
-| dark offset after trim, worst of 20 samples | at most 1.5 mV | | 0.66 mV | tt | offset |
-| dark offset before trim, sigma of 20 samples | at most 4 mV (stretch) | | 0.84 mV | tt | offset |
-| phase margin, amplify phase | at least 60 deg | | 87.2 deg | ff_cold | stab |
-| phase margin, reset phase | at least 45 deg | 50 deg | 52.1 deg | ss_hot_bcs | stab |
-| phase margin of the core in unity gain, 2 pF | at least 45 deg | | 56.6 deg | ss_hot_bcs | core_stab (signoff/core.toml) |
-| model against transistors, dark and full | at most 2 mV | | not built | | model |
-| logic bench failures, unknowns after reset | 0 | | not built | | logic |
-| trim_engine slack at slow and fast corners, violations | at least 0 ns, 0 | | not built | | flow |
+| figure | limit | design target | worst | at | bench | source |
+|---|---|---|---|---|---|---|
+| output swing, dark to full 0.5 V read | 1.96 to 2.04 V | | 1.985 V | ss_hot_bcs | read | extracted core |
+| CDS gain | 3.92 to 4.08 | | 3.971 | ss_hot_bcs | read | extracted core |
+| settling to 2 mV of a 2 V step into 2 pF | at most 1.5 us | | 0.89 us | ss_hot | read | extracted core |
+| power per column (tt row) | at most 320 uW | | 288 uW at tt, 315 uW at ff_cold | | read | extracted core |
+| ripple rejection, 20 mV at 100 kHz on vdda | at least 24 dB (32 stretch) | 27 dB | 27.3 dB | ff_cold | ripple | extracted core |
+| INL, share of the 0.5 V swing | at most 0.2% | | 0.0014% | ss_hot_bcs | inl | extracted core |
+| read noise, column-referred (estimate) | at most 300 uV rms | 285 uV | 282 uV | ss_hot_bcs | noise | extracted core |
+| trim span below zero offset | at least 15 mV | 18 mV | 21.6 mV | ff_cold | trim | extracted core |
+| trim span above zero offset | at least 15 mV | 18 mV | 19.0 mV | ff_cold | trim | extracted core |
+| dark offset after trim, worst of 20 samples | at most 1.5 mV | | 0.66 mV | tt | offset | extracted core, mismatch samples |
+| dark offset before trim, sigma of 20 samples | at most 4 mV (stretch) | | 0.84 mV | tt | offset | extracted core, mismatch samples |
+| phase margin, amplify phase | at least 60 deg | | 87.2 deg | ff_cold | stab | extracted core |
+| phase margin, reset phase | at least 45 deg | 50 deg | 52.1 deg | ss_hot_bcs | stab | extracted core |
+| phase margin of the core in unity gain, 2 pF | at least 45 deg | | 56.6 deg | ss_hot_bcs | core_stab (signoff/core.toml) | extracted core |
+| model against transistors, dark and full | at most 2 mV | | not built | | model | not built |
+| logic bench failures, unknowns after reset | 0 | | not built | | logic | not built |
+| trim_engine slack at slow and fast corners, violations | at least 0 ns, 0 | | not built | | flow | not built |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds .noise of three static switch configurations to the computed kTC
