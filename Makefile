@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 CORE_CONFIG := signoff/core.toml
 
-.PHONY: read shutter light stress vpix-ripple ota crossings FORCE plots test unit logic signoff pending
+.PHONY: read shutter light stress vpix-ripple ota crossings FORCE model trim-yield plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
@@ -48,9 +48,47 @@ ota: layout
 	$(PYTHON) scripts/ota_variants.py
 	for corner in tt ss_hot ss_cold ff_cold ss_hot_bcs; do $(SIGNOFF) sim $(CONFIG) ota --corner $$corner --schematic || exit 1; done
 
-# doc/read_tt.png is generated here from the read bench's waveforms
-plots: read
+# MODEL FITS AND DATASHEET CURVES
+# each run is one bench at one corner in its own folder, so `make -j5 model` runs the corners at once
+CORNERS := tt ss_hot ss_cold ff_cold ss_hot_bcs
+MODEL_LOGS := $(foreach corner,$(CORNERS),build/model/$(corner).log)
+STAB_LOGS := $(foreach corner,$(CORNERS),build/plots/stab_$(corner).log)
+NOISE_LOGS := build/plots/noise_tt.log build/plots/noise_ss_hot_bcs.log
+
+model: $(MODEL_LOGS)
+	grep -h "^model " $(MODEL_LOGS)
+
+build/model/%.log: layout
+	mkdir -p build/model
+	$(SIGNOFF) sim $(CONFIG) model --corner $* -j 1 --out build/model/$* > $@ 2>&1 || { tail -5 $@; exit 1; }
+
+build/plots/%.log: layout
+	mkdir -p build/plots
+	bench=$*; $(SIGNOFF) sim $(CONFIG) $${bench%%_*} --corner $${bench#*_} -j 1 --out build/plots/$* > $@ 2>&1 \
+		|| { tail -5 $@; exit 1; }
+
+# the 20 mismatch samples take three threads
+build/plots/offset_tt.log: layout
+	mkdir -p build/plots
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt -j 3 --out build/plots/offset_tt > $@ 2>&1 || { tail -5 $@; exit 1; }
+
+# production trim on the model at every corner's fit, over parts drawn with the offset bench's raw
+# sigma and three times it
+trim-yield: $(MODEL_LOGS) build/plots/offset_tt.log
+	$(PYTHON) scripts/trim_yield.py --samples build/plots/offset_tt/spec/offset/tt_sample_* \
+		--params $(foreach corner,$(CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/model.params) \
+		--out build/trim_yield > build/trim_yield.txt; status=$$?; cat build/trim_yield.txt; exit $$status
+
+# doc/read_tt.png from the read bench's waveforms, and the other curves of doc/datasheet.md
+plots: read $(MODEL_LOGS) $(STAB_LOGS) $(NOISE_LOGS) build/plots/offset_tt.log
 	$(PYTHON) scripts/plot_read.py build/signoff/caycol.sim.read/spec/read/tt/waveforms.dat doc/read_tt.png
+	$(PYTHON) scripts/plot_datasheet.py loop-gain doc/loop_gain.png \
+		$(foreach corner,$(CORNERS),build/plots/stab_$(corner)/spec/stab/$(corner))
+	$(PYTHON) scripts/plot_datasheet.py noise doc/noise_spectrum.png \
+		build/plots/noise_tt/spec/noise/tt build/plots/noise_ss_hot_bcs/spec/noise/ss_hot_bcs
+	$(PYTHON) scripts/plot_datasheet.py offset doc/offset_trim.png build/plots/offset_tt/spec/offset/tt_sample_*
+	$(PYTHON) scripts/plot_datasheet.py trim-transfer doc/trim_transfer.png \
+		$(foreach corner,$(CORNERS),build/model/$(corner)/spec/model/$(corner)/model.params)
 
 # signoff exits 0 only on SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way
 test: unit logic rules

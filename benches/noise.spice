@@ -96,6 +96,8 @@ if ota_amp <= 0
 end
 let ota_amp = sqrt(abs(ota_amp))
 set ota_amp = "$&ota_amp"
+setplot previous
+set amplify_plot = $curplot
 
 * RESET CONFIGURATION
 * phr and phs high: the OTA in unity gain through S_rst, the island noise frozen at phr
@@ -124,6 +126,8 @@ foreach dev xchannel.xcds.xsrst_p.nsg13_hv_pmos xchannel.xcds.xsin_n.nsg13_hv_nm
 end
 let ota_reset = sqrt(abs(ota_reset))
 set ota_reset = "$&ota_reset"
+setplot previous
+set reset_plot = $curplot
 
 noise v(xchannel.inn) vref_src $low_band
 setplot previous
@@ -143,6 +147,8 @@ end
 noise v(out) vref_src $bandwidth
 let hold = onoise_total
 set hold = "$&hold"
+setplot previous
+set hold_plot = $curplot
 
 noise v(col) vref_src $bandwidth 1
 let column_pow = onoise_total^2
@@ -210,6 +216,10 @@ let points = length(weighted)
 let integrand = weighted*low_f
 let slow_pow = step*(mean(integrand)*points - (integrand[0] + integrand[points - 1])/2)
 let noise_flicker_uv = 1e6*sqrt(slow_pow)
+
+* DENSITIES
+wrdata noise_density.dat {$reset_plot}.onoise_spectrum {$amplify_plot}.onoise_spectrum {$hold_plot}.onoise_spectrum
+wrdata noise_density_low.dat {$island_plot}.onoise_spectrum
 
 * FIGURES
 let read_noise_uv = sqrt(noise_reset_uv^2 + noise_amplify_uv^2 + noise_island_ktc_uv^2 + noise_sin_ktc_uv^2 + noise_column_uv^2 + noise_hold_uv^2 + noise_flicker_uv^2)

@@ -79,6 +79,7 @@ let mag_r = db(t_r)
 let mag_a = db(t_a)
 let phase_r = 180 / pi * cph(t_r)
 let phase_a = 180 / pi * cph(t_a)
+wrdata loop_gain.dat mag_r phase_r mag_a phase_a
 
 * FIGURES
 meas ac ugf_hz_reset when mag_r = 0

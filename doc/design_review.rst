@@ -54,7 +54,9 @@ Findings
        and the S_in pedestal at phs, several mV each, and fails the 2 mV model rows.
      - The model steps at both switch edges, with its parameters fitted per corner from the CDS
        stage with its real switches.
-     - Waits for the model. The model bench is on the pending list.
+     - model bench at every corner (model_dark and model_full). The fitted S_rst step is -8.4 to
+       -11.4 mV and the pedestal +3.2 to +5.9 mV at the output, and the model meets the
+       transistors within 0.20 mV at the column.
    * - R5
      - medium
      - The first noise budget left out the OTA noise frozen on the island at phr (multiplied by

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -223,4 +224,25 @@ def run_post(main, name):
         main(Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]))
     except (KeyError, OSError, ValueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+class BenchError(Exception):
+    """A command bench that can't produce its figures."""
+
+
+def environment(name):
+    """A variable that signoff sets for a command bench; a missing or empty one is an error."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def run_bench(main, name):
+    """Run a command bench; a failed simulation or a garbled result ends it with exit code 1."""
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError, ValueError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)

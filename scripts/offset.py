@@ -1,27 +1,16 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
+
+from measure import BenchError, environment, run_bench
 
 ROOT = Path.cwd()
 GAIN = 4.0  # nominal CDS gain, refers output levels to the column line
 PROBE_CODES = (8, 16, 24)
 TRIM_LINE = re.compile(r"^trim code=(\d+) fail=([01]) reason=(\S+) unclamped_milli=(-?\d+)\s*$")
 HELD_LINE = re.compile(r"^held_(\d)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def deck_text(codes, rows):
@@ -67,12 +56,12 @@ def simulate(name, codes, rows, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(codes, rows))
     log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr would split a printed line if both streams shared one file
+    with log.open("w") as handle, (folder / f"{name}.err").open("w") as notes:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=notes)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
+        raise BenchError(f"ngspice failed on {deck.name}, see {log} and {name}.err")
     held = {}
     for line in text.splitlines():
         match = HELD_LINE.match(line.strip())
@@ -129,8 +118,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, subprocess.CalledProcessError, ValueError) as error:
-        print(f"offset bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "offset bench")

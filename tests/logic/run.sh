@@ -107,6 +107,27 @@ else
   fail synth_no_latch "yosys is not on PATH"
 fi
 
+# One engine serves every column in turn, so it is held to a cell budget on the kit's library.
+cell_budget=1500
+liberty="${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+if ! command -v yosys >/dev/null; then
+  fail synth_cells "yosys is not on PATH"
+elif [[ ! -f $liberty ]]; then
+  fail synth_cells "no sg13g2 standard cell library under PDK_ROOT"
+elif yosys -p "read_slang rtl/trim_engine.sv; synth -top trim_engine; dfflibmap -liberty $liberty; abc -liberty $liberty; tee -o $work/cells.txt stat -liberty $liberty" \
+    >"$work/yosys_cells.log" 2>&1; then
+  cells="$(awk '$NF == "cells" {print $1}' "$work/cells.txt" | tail -1)"
+  flops="$(awk '$2 ~ /^[0-9.E+]+$/ && $3 ~ /^sg13g2_(dfrbp|sdfrbp|sdfbbp)/ {sum += $1} END {print sum + 0}' "$work/cells.txt")"
+  echo "trim_engine maps to ${cells:-?} sg13g2 cells, ${flops} of them flip-flops (budget $cell_budget)"
+  if [[ -n "$cells" && "$cells" -le $cell_budget ]]; then
+    pass synth_cells
+  else
+    fail synth_cells "${cells:-no} cells against a budget of $cell_budget"
+  fi
+else
+  fail synth_cells "yosys failed on the kit's library, see $(grep -m1 -iE 'error' "$work/yosys_cells.log")"
+fi
+
 # SUMMARY
 if [[ ${#known_misses[@]} -gt 0 ]]; then
   echo "listed misses: ${known_misses[*]}"

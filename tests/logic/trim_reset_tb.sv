@@ -6,35 +6,39 @@ module trim_reset_tb;
   logic               clk = 1'b0;
   logic               rst_n;
   logic               start;
-  logic signed [23:0] r8, r16, r24;
+  logic [18:0]        r8, r16, r24;
   logic               v8, v16, v24;
   logic               busy, done, fail;
   logic [2:0]         reason;
   logic [4:0]         code;
-  logic signed [31:0] unclamped_milli;
+  logic [17:0]        unclamped_milli;
 
   int passed = 0;
   int failed = 0;
+  logic [5:0] unknown_seen = '0;  // outputs found unknown at any reset check
 
   trim_engine #(.LSB_UV(5720)) engine (.*);
 
   always #5 clk = ~clk;
 
-  // Icarus 13 gives a false 1 for $isunknown of a concatenation wider than 32 bits, so each output is counted alone.
-  function automatic int unknown_outputs();
-    return int'($isunknown(busy)) + int'($isunknown(done)) + int'($isunknown(fail))
-         + int'($isunknown(reason)) + int'($isunknown(code)) + int'($isunknown(unclamped_milli));
+  // Icarus 13 gives a false 1 for $isunknown of a concatenation wider than 32 bits, so each output is tested alone.
+  function automatic logic [5:0] unknown_outputs();
+    return {$isunknown(busy), $isunknown(done), $isunknown(fail),
+            $isunknown(reason), $isunknown(code), $isunknown(unclamped_milli)};
   endfunction
 
   task automatic check_reset_state(input string name);
-    int unknowns;
-    unknowns = unknown_outputs();
+    logic [5:0] unknown;
+    int         unknowns;
+    unknown = unknown_outputs();
+    unknown_seen |= unknown;
+    unknowns = $countones(unknown);
     if (unknowns != 0) begin
       $display("FAIL %s: %0d unknown outputs busy=%b done=%b fail=%b reason=%b code=%b milli=%b",
                name, unknowns, busy, done, fail, reason, code, unclamped_milli);
       failed++;
     end else if (busy !== 1'b0 || done !== 1'b0 || fail !== 1'b0 || reason !== 3'd0
-                 || code !== 5'd16 || unclamped_milli !== 32'sd0) begin
+                 || code !== 5'd16 || unclamped_milli !== 18'd0) begin
       $display("FAIL %s: busy=%0d done=%0d fail=%0d reason=%0d code=%0d milli=%0d, expected 0 0 0 0 16 0",
                name, busy, done, fail, reason, code, unclamped_milli);
       failed++;
@@ -46,7 +50,7 @@ module trim_reset_tb;
 
   task automatic run_reading(output logic finished);
     @(posedge clk);
-    {r8, r16, r24} <= {-24'sd24310, 24'sd21450, 24'sd67210};
+    {r8, r16, r24} <= {-19'sd24310, 19'sd21450, 19'sd67210};
     {v8, v16, v24} <= 3'b111;
     start <= 1'b1;
     @(posedge clk);
@@ -79,7 +83,7 @@ module trim_reset_tb;
 
     // RESET DURING A RUN
     @(posedge clk);
-    {r8, r16, r24} <= {-24'sd24310, 24'sd21450, 24'sd67210};
+    {r8, r16, r24} <= {-19'sd24310, 19'sd21450, 19'sd67210};
     {v8, v16, v24} <= 3'b111;
     start <= 1'b1;
     @(posedge clk);
@@ -99,15 +103,16 @@ module trim_reset_tb;
 
     // RUN AFTER RESET
     run_reading(finished);
-    if (finished && fail === 1'b0 && reason === 3'd0 && code === 5'd12 && unclamped_milli === 32'sd12250) begin
+    if (finished && fail === 1'b0 && reason === 3'd0 && code === 5'd12 && $signed(unclamped_milli) === 18'sd12250) begin
       $display("PASS run_after_reset");
       passed++;
     end else begin
       $display("FAIL run_after_reset: done=%0d fail=%0d reason=%0d code=%0d milli=%0d, expected 1 0 0 12 12250",
-               finished, fail, reason, code, unclamped_milli);
+               finished, fail, reason, code, $signed(unclamped_milli));
       failed++;
     end
 
+    $display("reset_unknowns = %0d", $countones(unknown_seen));
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end

@@ -1,0 +1,198 @@
+import math
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+
+IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
+ROW_NS = 8000
+
+
+def parameters(**changes):
+    values = {}
+    for line in IDEAL.read_text().splitlines():
+        if line and not line.startswith("#"):
+            key, _, value = line.partition(" = ")
+            values[key] = value
+    values.update({key: str(value) for key, value in changes.items()})
+    return "\n".join(f"{key} = {value}" for key, value in values.items()) + "\n"
+
+
+def row_record(start_ns, signal, reset, step_ns=50):
+    """A read row: the column sits at `signal` until the pixel reset at 2.2 us, then at `reset`."""
+    lines = []
+    for offset in range(0, ROW_NS, step_ns):
+        column = signal if offset < 2200 else reset
+        phr = int(offset < 2000)
+        phs = int(offset < 5000)
+        lines.append(f"{start_ns + offset} {column} {phr} {phs} {int(offset == 7500)}")
+    return lines
+
+
+class ModelTest(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.work = tempfile.TemporaryDirectory()
+        cls.folder = pathlib.Path(cls.work.name)
+        cls.binary = cls.folder / "playback.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(cls.binary), str(ROOT / "model/caycol_model.sv"),
+                        str(ROOT / "model/playback_tb.sv")], check=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.work.cleanup()
+
+    def play(self, text, rows, code=16, vref=2.5):
+        params = self.folder / "case.params"
+        params.write_text(text)
+        record = self.folder / "case.rec"
+        record.write_text("\n".join(line for row in rows for line in row) + "\n")
+        result = subprocess.run(["vvp", "-n", str(self.binary), f"+model_params={params}",
+                                 f"+record={record}", f"+vref={vref}", f"+code={code}"],
+                                capture_output=True, text=True)
+        return result, model_bench.measures(result.stdout, "playback")
+
+    def held(self, text, rows, **options):
+        result, values = self.play(text, rows, **options)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertNotIn("FATAL", result.stdout)
+        return [values[f"held_{index}"] for index in range(1, len(rows) + 1)]
+
+    # KNOWN ANSWERS
+    def test_gain_of_four_reads_two_volts_for_half_a_volt(self):
+        dark, full = self.held(parameters(), [row_record(0, 1.3, 1.3), row_record(ROW_NS, 0.8, 1.3)])
+        self.assertAlmostEqual(dark, 2.5, places=9)
+        self.assertAlmostEqual(dark - full, 2.0, places=9)
+
+    def test_offset_follows_the_code_and_the_shift(self):
+        text = parameters(**{"vos_3": -0.05, "vos_16": 0.01})
+        [level] = self.held(text, [row_record(0, 1.3, 1.3)], code=3)
+        self.assertAlmostEqual(level, 2.45, places=9)
+        [level] = self.held(text, [row_record(0, 1.3, 1.3)], code=16)
+        self.assertAlmostEqual(level, 2.51, places=9)
+
+    # SWITCH STEPS
+    # a falling S_rst edge that pulls out down must read lower, a S_in pedestal that lifts it higher
+    def test_each_switch_edge_steps_with_its_sign(self):
+        [level] = self.held(parameters(step_rst=-0.009), [row_record(0, 1.3, 1.3)])
+        self.assertAlmostEqual(level, 2.491, places=9)
+        [level] = self.held(parameters(step_in=0.005), [row_record(0, 1.3, 1.3)])
+        self.assertAlmostEqual(level, 2.505, places=9)
+
+    def test_pedestal_moves_with_the_column_level(self):
+        text = parameters(step_in=0.005, step_in_slope=-0.004, col_ref=1.3)
+        [level] = self.held(text, [row_record(0, 0.8, 0.8)])
+        self.assertAlmostEqual(level, 2.5 + 0.005 + 0.002, places=9)
+
+    def test_slew_limits_a_short_amplify_phase(self):
+        # from 0.8 V the output heads for -1.2 V at 0.5 V/us, so the 2.8 us between the reset and
+        # phs take it 1.4 V only
+        [level] = self.held(parameters(slew_v_per_us=0.5), [row_record(0, 0.8, 1.3)], vref=0.8)
+        self.assertAlmostEqual(level, 0.8 - 1.4, delta=0.002)
+
+    # BAD PARAMETER FILES
+    def assert_refused(self, text):
+        result, values = self.play(text, [row_record(0, 1.3, 1.3)])
+        self.assertTrue(result.returncode != 0 or "FATAL" in result.stdout + result.stderr, result.stdout)
+        self.assertNotIn("held_1", values)
+
+    def test_missing_key_fails(self):
+        self.assert_refused(parameters().replace("vos_31 = 0\n", ""))
+
+    def test_unparsable_value_fails(self):
+        self.assert_refused(parameters(gain="four"))
+
+    def test_unknown_key_fails(self):
+        self.assert_refused(parameters() + "vos_32 = 0\n")
+
+    def test_missing_file_fails(self):
+        result = subprocess.run(["vvp", "-n", str(self.binary), f"+model_params={self.folder / 'none'}",
+                                 f"+record={self.folder / 'none.rec'}", "+vref=2.5"],
+                                capture_output=True, text=True)
+        self.assertTrue(result.returncode != 0 or "FATAL" in result.stdout + result.stderr)
+        self.assertNotIn("held_1", result.stdout)
+
+
+class FitTest(unittest.TestCase):
+
+    def levels(self, gain=3.97, step_rst=-0.009, step_in=0.005, slope=-0.004, vos=0.003):
+        """Fit-run levels of a channel with the given parameters, and a drift of 1 mV in each row."""
+        relax = 2.5 + vos
+        values = {"vos_" + str(code): 2.5 + vos + 0.0057 * (code - 16) - 0.0001 for code in range(32)}
+        fit = {}
+        for row, (stored, column) in {1: (1.3, 1.3), 2: (0.8, 1.3), 3: (0.9, 0.9)}.items():
+            after = relax + step_rst + 0.001
+            amplified = relax + step_rst - gain * (column - stored)
+            held = amplified + step_in + slope * (column - 1.3)
+            fit.update({f"relax_{row}": relax, f"stored_{row}": stored, f"after_{row}": after,
+                        f"amplified_{row}": amplified, f"held_{row}": held, f"column_{row}": column})
+        return fit, values
+
+    def amplify(self):
+        time = np.arange(0, 24e-6, 2e-9)
+        start = 16e-6 + 2.2e-6
+        out = np.where(time < start, 2.5, 0.5 + 2.0 * np.exp(-(time - start) / 80e-9))
+        return time, out
+
+    def test_known_parameters_come_back(self):
+        fit, codes = self.levels()
+        parameters, checks = model_bench.fit_parameters(fit, codes, 2.5, self.amplify())
+        self.assertAlmostEqual(parameters["gain"], 3.97, places=9)
+        self.assertAlmostEqual(parameters["step_rst"], -0.009, places=9)
+        self.assertAlmostEqual(parameters["step_in"], 0.005, places=9)
+        self.assertAlmostEqual(parameters["step_in_slope"], -0.004, places=9)
+        self.assertAlmostEqual(parameters["vos_16"], 0.003, places=9)
+        self.assertAlmostEqual(parameters["vos_17"] - parameters["vos_16"], 0.0057, places=9)
+        self.assertAlmostEqual(checks["dc_shift_uv"], 100, places=3)
+        self.assertAlmostEqual(parameters["tau_ns"], 80, delta=1)
+
+    def test_missing_level_fails(self):
+        fit, codes = self.levels()
+        del fit["held_3"]
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.fit_parameters(fit, codes, 2.5, self.amplify())
+        fit, codes = self.levels()
+        del codes["vos_31"]
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.fit_parameters(fit, codes, 2.5, self.amplify())
+
+    def test_settling_finds_slew_and_tau(self):
+        time = np.arange(0, 3e-6, 1e-9)
+        # 1 V/us for the first 1.5 us, then an exponential of 100 ns toward the final level
+        ramp = np.minimum(time, 1.5e-6) * 1e6
+        tail = np.where(time > 1.5e-6, 0.1 * (1 - np.exp(-(time - 1.5e-6) / 100e-9)), 0)
+        out = 2.5 - ramp - tail
+        slew, tau = model_bench.settling(time, out, 0, 3)
+        self.assertAlmostEqual(slew, 1.0, delta=0.01)
+        self.assertGreater(tau, 0)
+
+    def test_settling_refuses_a_flat_output(self):
+        time = np.arange(0, 3e-6, 1e-9)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.settling(time, np.full_like(time, 2.5), 0, 3)
+
+    def test_measures_refuse_a_nan(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.measures("held_1 = nan\n", "log")
+        self.assertEqual(model_bench.measures("held_1              =  2.5e+00\nheld_x = bad\n", "log"),
+                         {"held_1": 2.5})
+
+    def test_record_marks_the_hold_times(self):
+        time = np.array([0, 1e-6, 2e-6])
+        lines = model_bench.record(time, np.array([1.0, 2.0, 3.0]), np.array([3.3, 0, 0]),
+                                   np.array([3.3, 3.3, 0]), 3.3, [1.25]).splitlines()
+        self.assertEqual(lines[2], "1250.0000 2.250000000 0 1 1")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.record(time, time, time, time, 3.3, [5.0])
+
+
+if __name__ == "__main__":
+    unittest.main()

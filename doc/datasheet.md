@@ -5,7 +5,10 @@ caycol reads one 3T pixel column through a correlated double sampling stage with
 swing, and is held for the next stage from phs opening to the start of the next row. The OTA and
 the trim DAC form one drawn core. Every figure here comes from the channel with that core drawn
 and extracted and the pixel, column load and CDS stage as schematics, unless it is marked
-otherwise. The README names the bench and command of each.
+otherwise. The README names the bench and command of each. A timed real-number model in
+SystemVerilog (model/caycol_model.sv), fitted at each corner, stands in for the channel in long
+records such as the trim yield, and the production trim procedure runs as synthesisable logic
+(rtl/trim_engine.sv).
 
 ## Pins
 
@@ -27,8 +30,8 @@ otherwise. The README names the bench and command of each.
 
 ![dark and full read](read_tt.png)
 
-The figure shows the reset row, a dark read and a full read at tt (read bench, schematic of every
-block, from an earlier landing; `make plots` makes it again). The column dips between rows while
+The figure shows the reset row, a dark read and a full read at tt (read bench, extracted core,
+this landing; `make plots` makes it again). The column dips between rows while
 rs is low, because the column load discharges the 2 pF wire until the next row's follower takes it
 back. This happens outside both sampling windows.
 
@@ -42,12 +45,27 @@ back. This happens outside both sampling windows.
 | INL (% of 0.5 V) | at most 0.2 | 0.0014 | 0.0013 | 0.0014 | 0.0005 | 0.0014 |
 | read noise, estimate (uV rms) | at most 300 | 236 | 251 | 213 | 235 | 282 |
 | phase margin, amplify / reset (deg) | 60 / 45 | 88.2 / 57.2 | 89.5 / 59.6 | 90.4 / 61.9 | 87.2 / 54.2 | 87.3 / 52.1 |
+| phase margin of the core alone in unity gain, 2 pF (deg) | at least 45 | 62.9 | 64.7 | 67.3 | 59.4 | 56.6 |
+| model against transistors, dark / full read (mV) | at most 2 | 0.07 / 0.14 | 0.02 / 0.09 | 0.05 / 0.11 | 0.12 / 0.20 | 0.04 / 0.13 |
 
 Corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, 0 C), ff_cold (3.6 V, 0 C)
 and ss_hot_bcs (3.0 V, 85 C, smallest resistors and capacitors). Noise is referred to the column
 and is an estimate from static noise analyses plus the computed kTC of each sample
 (doc/design_notes.md). The gain sits 0.65% below 4 because the extracted core puts 1.6 fF from the
-island to out beside Cf.
+island to out beside Cf. The core's own margin comes from the core_stab bench of
+signoff/core.toml, and the model rows from the model bench (both `signoff sim`, this landing).
+
+![loop gain](loop_gain.png)
+
+The loop gain of both phases at every corner (stab bench) shows the reset phase as the harder
+case. Its loop closes at 6.3 to 10.5 MHz, against 1.5 to 2.5 MHz in the amplify phase, where the
+feedback factor is near 0.2.
+
+![noise density](noise_spectrum.png)
+
+The noise figure rests on three static analyses (noise bench). At 100 kHz the island sees
+36.4 nV/sqrt(Hz) at tt and 46.2 nV/sqrt(Hz) at ss_hot_bcs in the reset configuration, and out
+68.1 and 88.2 nV/sqrt(Hz) in hold. The smallest capacitors of ss_hot_bcs raise both.
 
 Ripple on vpix is not rejected. vpix is the pixel's reset drain, and in a hard-reset 3T pixel its
 ripple at the two reset instants is not correlated, so it reaches the column almost whole: 20 mV
@@ -92,9 +110,112 @@ line and takes the nearest code. It rejects the part on a missing reading, a slo
 sign or outside half to twice the nominal 5.72 mV per code at the output, a middle reading more
 than one nominal step from the mean of the outer two, or a fitted code outside -0.5 to 31.5.
 
-Over 20 fixed-seed mismatch samples at tt (offset bench), the dark offset before trim has a sigma of
-0.84 mV at the column, the procedure picks codes 15 to 17, and the worst offset after trim is
-0.66 mV against the 1.5 mV row.
+The production sequence (tb/trim_tester.sv) sets each probe code, reads one dark row, passes the
+three readings in microvolts at the output to the engine and sets the code that it returns. The
+same sequence runs on the transistors in the offset bench and on the model in the logic bench
+and the yield record below.
+
+![offset before and after trim](offset_trim.png)
+
+Over 20 fixed-seed mismatch samples at tt (offset bench, `make plots`), the dark offset before
+trim has a sigma of 0.84 mV at the column and runs from -1.76 to +1.82 mV. The procedure picks
+codes 15 to 17, and the worst offset after trim is 0.66 mV against the 1.5 mV row.
+
+The trim yield is a model record (`make trim-yield`). The sequence trims 1000 parts at each
+corner's fitted parameters, with output offsets drawn at the raw sigma of the offset bench
+(0.84 mV at the column) and at three times it, from a fixed seed. No part was rejected and
+none passed outside 1.5 mV. The worst trimmed part sits near half a code, which is 0.65 to
+0.84 mV at the column over the corners.
+
+| corner | spread | trimmed within 1.5 mV | rejected | worst after trim (mV) |
+|---|---|---|---|---|
+| tt | 1 sigma | 100.0% | 0.0% | 0.707 |
+| tt | 3 sigma | 100.0% | 0.0% | 0.712 |
+| ss_hot | 1 sigma | 100.0% | 0.0% | 0.837 |
+| ss_hot | 3 sigma | 100.0% | 0.0% | 0.848 |
+| ss_cold | 1 sigma | 100.0% | 0.0% | 0.691 |
+| ss_cold | 3 sigma | 100.0% | 0.0% | 0.703 |
+| ff_cold | 1 sigma | 100.0% | 0.0% | 0.654 |
+| ff_cold | 3 sigma | 100.0% | 0.0% | 0.657 |
+| ss_hot_bcs | 1 sigma | 100.0% | 0.0% | 0.835 |
+| ss_hot_bcs | 3 sigma | 100.0% | 0.0% | 0.845 |
+
+The self-checking logic bench (tb/trim_bench.sv, logic bench) runs the sequence on the model with
+known offsets of both signs, at each end of the code range and 0.2 code beyond the -0.5 to 31.5 window, with a lost
+reading and a corrupted middle reading. It reports 0 failures on an ideal and a bowed trim line,
+and the reset test of trim_engine finds no unknown output.
+
+## Trim logic
+
+rtl/trim_engine.sv is synthesisable and takes readings in microvolts at the output, two's
+complement.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | clock, 50 MHz or slower |
+| rst_n | in | 1 | asynchronous reset, low active, released from a register on clk |
+| start | in | 1 | starts one fit on the readings below |
+| r8, r16, r24 | in | 19 | dark readings at codes 8, 16 and 24 (uV) |
+| v8, v16, v24 | in | 1 | each reading is present |
+| busy | out | 1 | a fit is running |
+| done | out | 1 | one cycle at the end of a fit |
+| fail | out | 1 | the part is rejected |
+| reason | out | 3 | none, missing, sign, slope, middle, range (0 to 5) |
+| code | out | 5 | the chosen code, 16 after reset and on a fail |
+| unclamped_milli | out | 18 | the fitted code times 1000, before rounding |
+
+A fit takes about 40 clock cycles. The engine has 129 flip-flops and 1203 cells after synthesis
+(16,060 um2 of cells), 1363 cells on 39,249 um2 of core after placement and routing at 45.6%
+utilisation. At a 20 ns clock its worst slack is 0.307 ns at the slow library and 0.100 ns at the
+fast library, both on hold, with a 5% derate, and the routed layout has no routing or antenna
+violation (flow bench). One engine serves every column of a sensor in turn.
+
+## Area and floorplan
+
+![drawn core](core_layout.png)
+
+The drawn core (OTA and trim DAC) covers 9083 um2 with 771 fF of extracted wiring. The input
+pair is a cross-quad with dummies, the DAC units sit in a common-centroid array with dummies, and
+the mirror is interdigitated. The pixel, column load, CDS stage and its capacitors are not drawn.
+
+## Model
+
+model/caycol_model.sv is a timed real-number model of the channel for Icarus. While phr is high
+its output relaxes to vref + Vos(code). At the falling edge of phr it stores the column and steps
+by the S_rst charge, then slews and settles with a time constant towards
+vref + Vos(code) + step_rst - G (col - stored column). At the falling edge of phs it steps by the
+S_in pedestal, which moves with the column level, and holds. Parameters are read from a file
+given by `+model_params=FILE`, and a missing or unreadable file stops the run.
+
+The model bench fits every parameter at the corner it runs at, from block runs of the column
+load, CDS stage and extracted core driven through 5 kOhm from a column source. Vos(code) comes
+from an operating point at each of the 32 codes. It then reads a dark and a full row of the whole
+channel on transistors, plays the same column and clocks into the model, and compares the held
+outputs.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| G | 3.9735 | 3.9754 | 3.9755 | 3.9709 | 3.9704 |
+| Vos(16), output (mV) | 3.07 | 3.63 | 2.99 | 2.81 | 3.63 |
+| Vos(31) - Vos(0), column (mV) | 44.2 | 52.1 | 43.0 | 40.6 | 52.1 |
+| S_rst step, output (mV) | -9.96 | -8.44 | -8.53 | -11.41 | -9.99 |
+| S_in pedestal at a 1.275 V column, output (mV) | 4.96 | 3.18 | 3.23 | 5.89 | 3.89 |
+| pedestal slope (mV per V of column) | -4.06 | -3.77 | -3.58 | -4.59 | -4.57 |
+| slew rate (V/us) | 12.1 | 10.0 | 11.4 | 13.5 | 11.9 |
+| settling time constant (ns) | 91.7 | 63.2 | 108.9 | 81.0 | 40.9 |
+| dark / full error against transistors, column (mV) | 0.07 / 0.14 | 0.02 / 0.09 | 0.05 / 0.11 | 0.12 / 0.20 | 0.04 / 0.13 |
+
+The figures come from `make model` (model bench, `signoff sim` at each corner, this landing).
+Each run leaves its parameter file as model.params in its run folder. The pedestal is fitted at a
+column of 1.275 V and 0.875 V, and the model takes it along that line to the column of each read
+(1.20 V in a read at tt). Vos(16) is the same at ss_hot and ss_hot_bcs
+because resistor and capacitor corners do not move an operating point.
+
+![trim transfer](trim_transfer.png)
+
+The dark level at each code (Vos(code) plus both steps) rises by 5.2 mV a code at ff_cold and
+6.7 mV a code at the hot corners at the output, and crosses zero between codes 16 and 17 at every
+corner.
 
 ## Saturated pixel
 
@@ -136,3 +257,5 @@ towards vdda. The OTA's output device sees 3.54 V from gate to drain, with its g
   each fF to a clock moving the dark level by 3 to 4 mV at the column, which the trim spans of at
   least 19 mV must absorb.
 - The 32 dB stretch goal for ripple rejection is missed at every corner.
+- The model holds the S_rst step constant. With the column at 0.87 V in place of 1.27 V during phr
+  the step is 0.2 mV larger at the output (0.05 mV at the column), which the model leaves out.

@@ -222,3 +222,35 @@ and phase margin (README). Three figures are far from their budgets.
   two terms that the budget leaves out (the OTA noise frozen at phs and the S_in sample at phr),
   and the OTA's effective excess noise factor is near 6 against the plan's 4 (Read noise hand
   check).
+
+## S_rst step of the model
+
+The first model fit took the S_rst step from the output 180 ns after phr opened, and the dark
+read of the model sat 1.2 mV above the transistors at the output at tt (0.30 mV at the column).
+In the fit run with the column held still, the output keeps drifting by -0.9 mV for the 2.8 us
+after that point, a slow tail of the charge that S_rst leaves on the island. The fit now takes the
+step from the relaxed level to the level just before phs, in the row with no column step, so the
+tail is part of the step. The dark error fell to 0.07 mV and the full error to 0.14 mV at tt (model
+bench). The step with the column at 0.87 V during phr is 0.2 mV larger at the output than at
+1.27 V, which the model leaves out because it reaches the column as 0.05 mV.
+
+## Model runs that lost a printed level
+
+The model bench first wrote ngspice's stdout and stderr to one file. At one run a convergence note
+on stderr landed inside the line that printed a code's level (vos_23 = 2.5Note: ...), and the bench
+stopped on the missing value. Each run now writes stderr to a file of its own. The same bench run
+also showed a race in the model: its time step could fall on the phr edge before the edge handler
+stored the column, and one step of amplification ran from a stale base, 10 mV off. The amplify
+phase now starts only once the edge handler has run.
+
+## Size of the trim engine
+
+The first cut of trim_engine divided in one cycle with operands as wide as a 24-bit reading allows:
+371 flip-flops and 3,478 cells mapped by yosys on the typical library, 5,229 cells through the
+flow. A slope check runs before the divider, so 3D is bounded from below and the quotients of
+32 |S| / 3D and 32000 |S| / 3D fit 10 and 18 bits. The engine now shares one 27-bit adder between
+the fit sums, the checks and a shift-subtract divider that makes one quotient bit a cycle, takes
+19-bit readings (+-262 mV at the output, far beyond any part that trim can correct) and has
+129 flip-flops and 948 cells under the same yosys script. The flow's synthesis maps for speed by
+default and gave 1,591 cells. Mapped for area, it gives 1,203, and 1,363 after placement, clock
+tree and hold repair, with 0.307 and 0.100 ns of slack at 20 ns (flow bench).
