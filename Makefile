@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 CORE_CONFIG := signoff/core.toml
 
-.PHONY: read shutter light stress vpix-ripple ota crossings FORCE model trim-yield plots test unit logic signoff pending
+.PHONY: read shutter light stress vpix-ripple ota crossings FORCE model flow trim-yield plots test unit logic signoff pending
 
 read:
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
@@ -71,6 +71,11 @@ build/plots/%.log: layout
 build/plots/offset_tt.log: layout
 	mkdir -p build/plots
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt -j 3 --out build/plots/offset_tt > $@ 2>&1 || { tail -5 $@; exit 1; }
+
+# trim_engine through the kit's OpenROAD flow, with the flow bench's figures
+flow:
+	mkdir -p build/flow/bench
+	SIGNOFF_DIR=build/flow/bench $(PYTHON) scripts/flow_bench.py
 
 # production trim on the model at every corner's fit, over parts drawn with the offset bench's raw
 # sigma and three times it

@@ -24,7 +24,8 @@ def main(data, image):
         axis.grid(True, linewidth=0.4)
         for row in (1, 2):
             axis.axvline(row * ROW_US, color="grey", linewidth=0.6)
-    axes[0].set_title("reset row, dark read, full read (tt, schematic)", fontsize=10)
+    axes[0].set_title("reset row, dark read, full read: read bench at tt, extracted core, other blocks schematic",
+                      fontsize=9)
     figure.tight_layout()
     figure.savefig(image)
 

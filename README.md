@@ -54,6 +54,18 @@ its rule on Metal1, with no violation on any layer.
 
 Items that are not met stand in signoff/pending, which CI prints.
 
+Each `signoff run` also plants six faults in copies of the project, and each must fail its
+check:
+
+| fault | slip | caught by |
+|---|---|---|
+| srst_width | S_rst PMOS at a tenth of its width | stability_reset (stab bench) |
+| dummy_phase | S_rst dummy gated by the wrong phase; the model's fitted S_rst step moves from -10.0 to -39.2 mV at tt | trim_range_high (trim bench) |
+| trim_clamp | trim_engine clamps an out-of-range code and passes the part | logic_bench (logic bench) |
+| array_gate_column | a gate column of the DAC unit array left out | LVS of the core |
+| array_tie_rail | the substrate tie rail under the unit array left out | LU.b (`make rules`) |
+| wide_out_track | out drawn 0.45 um wide on its 0.6 um pitch | wide-metal spacing (`make rules`) |
+
 ## Circuit
 
 ```
@@ -140,6 +152,7 @@ More targets run benches that no row judges, outside CI:
 | `make light` | a full read with the light left on, which shows the reset-sample ramp |
 | `make rules` | the LU.b and wide-metal scripts on the drawn core |
 | `make model` | the model bench at every corner, with each corner's fitted parameters in build/model/ (`make -j5 model` runs them at once) |
+| `make flow` | trim_engine through the ORFS flow, with the flow bench's slack, violations and size |
 | `make trim-yield` | the production trim on the model over 1000 parts a corner at the raw sigma and three times it, from the model runs and an offset run |
 | `make plots` | the runs behind the datasheet's curves, then doc/read_tt.png, loop_gain.png, noise_spectrum.png, offset_trim.png and trim_transfer.png (needs matplotlib) |
 | `make layout-png` | doc/core_layout.png from the drawn core |
@@ -163,10 +176,10 @@ above.
 
 That is about 65 minutes of single-thread time for the channel's rows at the five corners. The
 model rows were timed from their run folders, from the first file written to the last, five runs
-at once. The logic bench takes 3 seconds, and the flow bench 397 seconds on 3 threads. The
+at once. The logic bench takes 3 seconds, and the flow bench 397 to 423 seconds on 3 threads. The
 offset bench runs at tt only, one run for each of its 20 samples, and took 1539 CPU seconds (555
-seconds of wall time on 3 cores). The whole of .ci/run (`make test`) took 538 seconds of wall time on a clean
-clone with the 8 cores of this machine.
+seconds of wall time on 3 cores). The whole of .ci/run (`make test`) took 1183 seconds of wall
+time on a clean clone with the 8 cores of this machine, the flow bench 423 seconds of it.
 
 ## Repository
 

@@ -174,7 +174,8 @@ violation (flow bench). One engine serves every column of a sensor in turn.
 
 ![drawn core](core_layout.png)
 
-The drawn core (OTA and trim DAC) covers 9083 um2 with 771 fF of extracted wiring. The input
+The figure is the drawn layout of the core (`make layout-png`, from layout/core.tcl). The core
+(OTA and trim DAC) covers 9083 um2 with 771 fF of extracted wiring (signoff/core.toml). The input
 pair is a cross-quad with dummies, the DAC units sit in a common-centroid array with dummies, and
 the mirror is interdigitated. The pixel, column load, CDS stage and its capacitors are not drawn.
 
