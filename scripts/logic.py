@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 import re
-import subprocess
 from pathlib import Path
 
-from measure import BenchError, environment, run_bench
+from measure import BenchError, compile_icarus, environment, run_bench, run_icarus
 
 ROOT = Path.cwd()
 BENCH_SOURCES = ("rtl/trim_engine.sv", "tb/trim_tester.sv", "tb/trim_model_tester.sv",
@@ -26,34 +25,8 @@ def figure(output, name, source):
 
 
 def compile_bench(name, sources, folder, top=None):
-    binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)]
-    if top:
-        command += ["-s", top]
-    command += [str(ROOT / source) for source in sources]
-    log = folder / f"{name}.compile.log"
-    result = run(command, log)
-    if result.returncode != 0:
-        raise BenchError(f"{name} does not compile, see {log}")
-    return binary
-
-
-def simulate(binary, arguments, log):
-    result = run(["vvp", "-n", str(binary)] + arguments, log)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{binary.stem} exited with {result.returncode}, see {log}")
-    if "FATAL" in output:
-        raise BenchError(f"{binary.stem} stopped on $fatal, see {log}")
-    return output
-
-
-def run(command, log):
-    try:
-        with log.open("w") as handle:
-            return subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not on the PATH")
+    return compile_icarus([ROOT / source for source in sources], folder / f"{name}.vvp",
+                          folder / f"{name}.compile.log", top)
 
 
 def main():
@@ -70,13 +43,13 @@ def main():
     failures = 0
     for case in cases:
         log = folder / f"trim_bench.{case.stem}.log"
-        output = simulate(bench, [f"+model_params={case}"], log)
+        output = run_icarus(bench, [f"+model_params={case}"], log)
         failures += figure(output, "failures", log)
 
     # RESET
     reset = compile_bench("trim_reset_tb", RESET_SOURCES, folder)
     log = folder / "trim_reset_tb.log"
-    unknowns = figure(simulate(reset, [], log), "reset_unknowns", log)
+    unknowns = figure(run_icarus(reset, [], log), "reset_unknowns", log)
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

@@ -239,6 +239,54 @@ def environment(name):
     return value
 
 
+def run_ngspice(name, deck, folder):
+    """Write deck to NAME.sp in folder and run it in batch; returns what it printed.
+
+    stdout goes to NAME.log and stderr to NAME.err, because ngspice's notes on stderr would
+    split a printed line if both streams shared one file.
+    """
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle, (folder / f"{name}.err").open("w") as notes:
+        result = tool(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=notes)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path.name}, see {log} and {name}.err")
+    return log.read_text(errors="replace")
+
+
+def compile_icarus(sources, binary, log, top=None):
+    """Compile SystemVerilog sources into binary with iverilog, its messages into log."""
+    command = ["iverilog", "-g2012", "-o", str(binary)] + (["-s", top] if top else [])
+    with log.open("w") as handle:
+        result = tool(command + [str(source) for source in sources], stdout=handle,
+                      stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{Path(binary).stem} does not compile, see {log}")
+    return binary
+
+
+def run_icarus(binary, arguments, log):
+    """Run a compiled bench with vvp; returns its output, which log keeps too. A non-zero exit or
+    a $fatal is an error."""
+    with log.open("w") as handle:
+        result = tool(["vvp", "-n", str(binary)] + list(arguments), stdout=handle,
+                      stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{Path(binary).stem} exited with {result.returncode}, see {log}")
+    if "FATAL" in output:
+        raise BenchError(f"{Path(binary).stem} stopped on $fatal, see {log}")
+    return output
+
+
+def tool(command, **options):
+    try:
+        return subprocess.run(command, **options)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not on the PATH")
+
+
 def run_bench(main, name):
     """Run a command bench; a failed simulation or a garbled result ends it with exit code 1."""
     try:

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from measure import BenchError, environment, read_wrdata, run_bench
+from measure import (BenchError, compile_icarus, environment, read_wrdata, run_bench, run_icarus,
+                     run_ngspice)
 
 ROOT = Path.cwd()
 GAIN = 4.0  # nominal CDS gain, refers output levels to the column line
@@ -24,6 +24,7 @@ COLUMN_HIGH = 1.3
 COLUMN_FULL = 0.8
 COLUMN_LOW = 0.9
 COLUMN_EDGE_NS = 20
+FIT_LEVELS = ("relax", "stored", "after", "amplified", "held", "column")  # measured in each fit row
 
 
 def includes(pixel=False):
@@ -178,15 +179,7 @@ wrdata read.dat v(col) v(phr) v(phs) v(out)
 # RUNS
 
 def simulate(name, deck, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    # ngspice's notes on stderr would split a printed line if both streams shared one file
-    with log.open("w") as handle, (folder / f"{name}.err").open("w") as notes:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=notes)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name}, see {log} and {name}.err")
-    return measures(log.read_text(errors="replace"), log)
+    return measures(run_ngspice(name, deck, folder), folder / f"{name}.log")
 
 
 def measures(text, source):
@@ -221,12 +214,10 @@ def fit_parameters(fit, codes, vref, amplify):
     fit holds the levels of rows 1 to 3 of the fit deck, codes the relaxed output at each code,
     and amplify the time and output of the fit run, for slew and settling of row 2.
     """
-    names = [f"{name}_{row}" for row in (1, 2, 3)
-             for name in ("relax", "stored", "after", "amplified", "held", "column")]
-    require(fit, names, "fit run")
+    row = {index: dict(zip(FIT_LEVELS, require(fit, [f"{name}_{index}" for name in FIT_LEVELS],
+                                               "fit run")))
+           for index in (1, 2, 3)}
     require(codes, [f"vos_{code}" for code in range(CODES)], "code run")
-    row = {index: {name: fit[f"{name}_{index}"] for name in
-                   ("relax", "stored", "after", "amplified", "held", "column")} for index in (1, 2, 3)}
 
     swing = {index: row[index]["column"] - row[index]["stored"] for index in (1, 2)}
     if abs(swing[2] - swing[1]) < 0.1:
@@ -319,16 +310,12 @@ def record(time, col, phr, phs, vclk, holds_us):
 
 
 def run_model(folder, parameters_path, record_path, vref):
-    binary = folder / "playback.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/caycol_model.sv"),
-                    str(ROOT / "model/playback_tb.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameters_path}",
-                             f"+record={record_path}", f"+vref={vref}", f"+code={FIT_CODE}"],
-                            capture_output=True, text=True)
-    (folder / "playback.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"the model run failed, see {folder / 'playback.log'}")
-    return measures(result.stdout, folder / "playback.log")
+    binary = compile_icarus([ROOT / "model/caycol_model.sv", ROOT / "model/playback_tb.sv"],
+                            folder / "playback.vvp", folder / "playback.compile.log")
+    log = folder / "playback.log"
+    output = run_icarus(binary, [f"+model_params={parameters_path}", f"+record={record_path}",
+                                 f"+vref={vref}", f"+code={FIT_CODE}"], log)
+    return measures(output, log)
 
 
 def main():

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from measure import BenchError, environment, run_bench
+from measure import BenchError, compile_icarus, environment, run_bench, run_icarus, run_ngspice
 
 ROOT = Path.cwd()
 GAIN = 4.0  # nominal CDS gain, refers output levels to the column line
@@ -53,44 +52,33 @@ tran 5n {stop}u
 
 
 def simulate(name, codes, rows, folder):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(codes, rows))
-    log = folder / f"{name}.log"
-    # ngspice's notes on stderr would split a printed line if both streams shared one file
-    with log.open("w") as handle, (folder / f"{name}.err").open("w") as notes:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=notes)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name}, see {log} and {name}.err")
+    text = run_ngspice(name, deck_text(codes, rows), folder)
+    deck, log = f"{name}.sp", folder / f"{name}.log"
     held = {}
     for line in text.splitlines():
         match = HELD_LINE.match(line.strip())
         if match:
             value = float(match.group(2))
             if not math.isfinite(value):
-                raise BenchError(f"{deck.name}: held_{match.group(1)} is {value}, see {log}")
+                raise BenchError(f"{deck}: held_{match.group(1)} is {value}, see {log}")
             held[int(match.group(1))] = value
     missing = [row for row in range(1, rows + 1) if row not in held]
     if missing:
-        raise BenchError(f"{deck.name}: no held level for rows {missing}, see {log}")
+        raise BenchError(f"{deck}: no held level for rows {missing}, see {log}")
     return [held[row] for row in range(1, rows + 1)]
 
 
 def trim_code(readings_uv, folder):
-    binary = folder / "trim_tester.vvp"
-    if not binary.exists():
-        subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                        str(ROOT / "rtl/trim_engine.sv"), str(ROOT / "tb/trim_tester.sv")],
-                       check=True)
+    binary = compile_icarus([ROOT / "rtl/trim_engine.sv", ROOT / "tb/trim_tester.sv"],
+                            folder / "trim_tester.vvp", folder / "trim_tester.compile.log")
     arguments = [f"+r{code}={value}" for code, value in zip(PROBE_CODES, readings_uv)]
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True,
-                            text=True, check=True)
-    for line in result.stdout.splitlines():
+    output = run_icarus(binary, arguments, folder / "trim_tester.log")
+    for line in output.splitlines():
         match = TRIM_LINE.match(line.strip())
         if match:
             code, failed, reason, unclamped = match.groups()
             return int(code), failed == "1", reason, int(unclamped) / 1000
-    raise BenchError(f"the trim tester printed no result line: {result.stdout!r}")
+    raise BenchError(f"the trim tester printed no result line: {output!r}")
 
 
 def main():

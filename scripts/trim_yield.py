@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from measure import BenchError, compile_icarus, run_icarus
 from plot_datasheet import read_offsets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,12 +66,9 @@ def tally(text, parts):
 
 def run(binary, parameters, shifts, path):
     path.write_text("".join(f"{shift:.9f}\n" for shift in shifts))
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameters}",
-                             f"+offsets={path}"], capture_output=True, text=True)
-    path.with_suffix(".log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ValueError(f"the yield run on {parameters} failed, see {path.with_suffix('.log')}")
-    return tally(result.stdout, len(shifts))
+    output = run_icarus(binary, [f"+model_params={parameters}", f"+offsets={path}"],
+                        path.with_suffix(".log"))
+    return tally(output, len(shifts))
 
 
 def main(arguments=None):
@@ -96,9 +93,8 @@ def main(arguments=None):
 
     folder = Path(options.out)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "trim_yield.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "trim_yield", "-o", str(binary)]
-                   + [str(ROOT / source) for source in SOURCES], check=True)
+    binary = compile_icarus([ROOT / source for source in SOURCES], folder / "trim_yield.vvp",
+                            folder / "trim_yield.compile.log", top="trim_yield")
 
     jobs = [(corner, path, spread) for corner, path in corners for spread in SPREADS]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -117,6 +113,6 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, subprocess.CalledProcessError) as error:
+    except (OSError, ValueError, BenchError) as error:
         print(f"trim yield: {error}", file=sys.stderr)
         sys.exit(1)
