@@ -3,28 +3,47 @@ PYTHON ?= python3
 CONFIG := signoff/caycol.toml
 CORE_CONFIG := signoff/core.toml
 
-.PHONY: read shutter light stress vpix-ripple ota crossings FORCE model flow trim-yield plots test unit logic signoff pending
+.PHONY: read shutter light stress powerup vpix-ripple ota crossings FORCE model flow trim-yield plots test unit logic signoff pending
 
-read:
+# every channel bench runs the drawn core, whose GDS and schematic `make layout` writes
+read: layout
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
-shutter:
+shutter: layout
 	$(SIGNOFF) sim $(CONFIG) shutter --corner tt
 
-light:
+light: layout
 	$(SIGNOFF) sim $(CONFIG) light --corner tt
 
-stress:
-	$(SIGNOFF) sim $(CONFIG) stress --corner ff_cold
+# ratings, tdn headroom and image lag (stress), junction bias and the second row after power-up
+# (powerup), one run a corner in its own folder, so `make -j5 stress` runs the corners at once
+LOCK_CORNERS := tt ss_hot ss_cold ff_cold ss_hot_bcs
+STRESS_LOGS := $(foreach corner,$(LOCK_CORNERS),build/stress/$(corner).log)
+POWERUP_LOGS := $(foreach corner,$(LOCK_CORNERS),build/powerup/$(corner).log)
 
-vpix-ripple:
+# A missed row leaves the other corners running; a run that judged nothing stops the target.
+stress: $(STRESS_LOGS)
+	@for log in $^; do grep "^row " $$log || { tail -5 $$log; exit 1; }; done
+
+powerup: $(POWERUP_LOGS)
+	@for log in $^; do grep "^row " $$log || { tail -5 $$log; exit 1; }; done
+
+build/stress/%.log: FORCE layout
+	mkdir -p build/stress
+	-$(SIGNOFF) sim $(CONFIG) stress --corner $* -j 1 --out build/stress/$* > $@ 2>&1
+
+build/powerup/%.log: FORCE layout
+	mkdir -p build/powerup
+	-$(SIGNOFF) sim $(CONFIG) powerup --corner $* -j 1 --out build/powerup/$* > $@ 2>&1
+
+vpix-ripple: layout
 	$(SIGNOFF) sim $(CONFIG) vpix_ripple --corner tt
 
 # each block's shortest bench at the crossings that the lock leaves out; every figure, failures
 # too, lands in build/crossings/summary.txt for doc/crossings.md. Runs are independent, so
 # `make -j4 crossings` runs four at once.
-CROSSINGS := ff_hot_low ss_cold_high ss_cold_bcs ff_cold_wcs tt_hot_high ff_cold_vclk_low
-CROSSING_BENCHES := read stab trim noise
+CROSSINGS := ff_hot_low ss_cold_high ss_cold_bcs ff_cold_wcs tt_hot_high ff_cold_vclk_low ff_hot_high
+CROSSING_BENCHES := read stab trim noise stress
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
 crossings: $(CROSSING_LOGS)
@@ -46,7 +65,7 @@ FORCE:
 # the OTA's figures at every corner, for doc/ota_design.md
 ota: layout
 	$(PYTHON) scripts/ota_variants.py
-	for corner in tt ss_hot ss_cold ff_cold ss_hot_bcs; do $(SIGNOFF) sim $(CONFIG) ota --corner $$corner --schematic || exit 1; done
+	for corner in tt ss_hot ss_cold ff_cold ss_hot_bcs; do $(SIGNOFF) sim $(CONFIG) ota --corner $$corner || exit 1; done
 
 # MODEL FITS AND DATASHEET CURVES
 # each run is one bench at one corner in its own folder, so `make -j5 model` runs the corners at once

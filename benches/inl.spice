@@ -47,6 +47,9 @@ let top_error = 1
 while attempt < 3
   alterparam scale = $&span_scale
   reset
+  * the output clamp's current is read at the full read's held output, the lowest level of a read;
+  * reset drops the save of a device vector, so it is renewed before every run
+  save v(col) v(out) @n.xchannel.xcds.xoclamp.nsg13_hv_nmos[ids]
   tran 5n 80u
   echo "# column_difference_v held_output_v" > inl_points.txt
   let row = 1
@@ -62,6 +65,9 @@ while attempt < 3
     if row = 1
       let dark_difference = difference
     end
+    if row = 9
+      meas tran clamp_at_floor find @n.xchannel.xcds.xoclamp.nsg13_hv_nmos[ids] at=$&h
+    end
     echo "$&difference $&held" >> inl_points.txt
     let row = row + 1
   end
@@ -74,5 +80,8 @@ while attempt < 3
   let attempt = attempt + 1
 end
 print top
+let out_floor_v = held
+let clamp_at_floor_na = 1e9*abs(clamp_at_floor)
+print out_floor_v clamp_at_floor_na
 .endc
 .end

@@ -2,7 +2,7 @@
 * every time is from the start of a row; a read row follows a frame reset (the previous row's rst
 * pulse, with rs high) and an exposure that ends before the row starts
 .param t_row=8u
-.param t_phr=2.0u t_rst=2.2u w_rst=0.2u t_phs=5.0u t_hold=7.5u t_rs=7.8u
+.param t_phr=2.0u t_rst=2.2u w_rst=0.5u t_phs=5.0u t_hold=7.5u t_rs=7.8u t_close=7.85u
 .param edge_row=10n edge_clk=5n t_init=1u
 .param t_light=5.2u w_light=2.4u edge_light=10n t_swap=0.1u
 
@@ -17,6 +17,9 @@
 * rs and rst swing 0 to vrow, phr and phs 0 to vclk, every row alike. rs, phr and phs are high at the
 * operating point, and rst also until t_init, so the first row starts from a reset, settled column.
 * With rs_first = 0, rs stays low through row 0, as for a shutter reset while another row reads.
+* phr and phs close at t_close, after rs falls, so that the charge S_rst shares after a clipped read
+* drags the column while no select gate is high. The rst pulse is 0.5 us long, because a 0.2 us
+* pulse leaves 6 to 7 mV of reset lag at the column after a full or saturated read.
 .subckt row_drivers rs rst phr phs vref vssa rs_first=1
 vrs rs_row vssa pulse({vrow} 0 {t_rs} {edge_row} {edge_row} {t_row - t_rs - edge_row} {t_row})
 vrs_first rs_src rs_row pwl(0 {vrow*(rs_first - 1)} {t_rs} {vrow*(rs_first - 1)} {t_rs + edge_row} 0)
@@ -24,9 +27,9 @@ rrs rs_src rs {r_row}
 vrst rst_row vssa pulse(0 {vrow} {t_rst} {edge_row} {edge_row} {w_rst - edge_row} {t_row})
 vrst_init rst_src rst_row pwl(0 {vrow} {t_init} {vrow} {t_init + edge_row} 0)
 rrst rst_src rst {r_row}
-vphr phr_src vssa pulse({vclk} 0 {t_phr} {edge_clk} {edge_clk} {t_row - t_phr - edge_clk} {t_row})
+vphr phr_src vssa pulse({vclk} 0 {t_phr} {edge_clk} {edge_clk} {t_close - t_phr - edge_clk} {t_row})
 rphr phr_src phr {r_clk}
-vphs phs_src vssa pulse({vclk} 0 {t_phs} {edge_clk} {edge_clk} {t_row - t_phs - edge_clk} {t_row})
+vphs phs_src vssa pulse({vclk} 0 {t_phs} {edge_clk} {edge_clk} {t_close - t_phs - edge_clk} {t_row})
 rphs phs_src phs {r_clk}
 vref_src ref_src vssa {vref}
 rref ref_src vref {r_ref}

@@ -4,6 +4,14 @@ caycol stab: loop gain of the reset and amplify configurations
 
 * Each loop is broken at the OTA's inverting gate by Middlebrook's double injection, so the gate
 * keeps its own load and the DC point stays closed.
+* The break sits at the core's inn pin, so the drawn core's own capacitance from inn to its gain
+* nodes (out, the compensation node, the first stage's outputs) stays on the OTA's side and closes
+* inner loops that no break outside the core can open. Their Miller capacitance loads the break
+* while the OTA's gain is high, so at low frequency the amplify phase reads the outer loop with the
+* inner ones closed, below the OTA's gain times the feedback factor. It reads 20 dB low at 1 kHz
+* with 1.6 fF from inn to out and 4.5 fF to the first stage's output, and 4 dB low with the pair's
+* cascodes in place. Near the crossover the inner loops are weak, and both margins move by under 0.6 deg when
+* those capacitors are moved across the break. The schematic core has none of this wiring.
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -17,7 +25,7 @@ vcode_low code_low 0 0
 * phr and phs held high, so S_rst and S_in are closed and the OTA is in unity gain
 ibias_r vdda ibias_r {ibias}
 xcore_r vref inj_r out_r code_high code_low code_low code_low code_low ibias_r vbn_r vbc_r vclk vdda 0 core
-xcds_r col_r ret_r out_r phr_r phs_r vclk vdda 0 cds_stage
+xcds_r col_r ret_r out_r phr_r phs_r vbn_r vclk vdda 0 cds_stage
 xload_r col_r vbn_r vbc_r vdda 0 col_load
 rphr_r code_high phr_r {r_clk}
 rphs_r code_high phs_r {r_clk}
@@ -37,7 +45,7 @@ xnext_r out_r 0 cap_cmim w={w_next} l={w_next}
 * point at ss_cold.
 ibias_a vdda ibias_a {ibias}
 xcore_a vref inj_a out_a code_high code_low code_low code_low code_low ibias_a vbn_a vbc_a vclk vdda 0 core
-xcds_a col_a ret_a out_a phr_a phs_a vclk vdda 0 cds_stage
+xcds_a col_a ret_a out_a phr_a phs_a vbn_a vclk vdda 0 cds_stage
 xload_a col_a vbn_a vbc_a vdda 0 col_load
 rphr_a code_low phr_a {r_clk}
 rphs_a code_high phs_a {r_clk}

@@ -1,6 +1,6 @@
 .subckt caycol col vref ibias phr phs trim4 trim3 trim2 trim1 trim0 out vclk vdda vssa
 xload col vbn vbc vdda vssa col_load
-xcds col inn out phr phs vclk vdda vssa cds_stage
+xcds col inn out phr phs vbn vclk vdda vssa cds_stage
 xcore vref inn out trim4 trim3 trim2 trim1 trim0 ibias vbn vbc vclk vdda vssa core
 
 * WIRING

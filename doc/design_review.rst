@@ -7,8 +7,14 @@ severity, the fix now in the design, and the test or run that covers it. Finding
 from the review of one later change (the photodiode junction, see below), and C1 to C4 from a
 second review of the plan. F1 to F10 come from a review of the first-cut channel, which was read
 as a designer reads it and measured at crossings of the specification's ranges, and D1 to D5 from
-a review of the plan's answers to them. G1 onwards come from a fresh review of the changes made
-while closing the corners and of the core's floorplan.
+a review of the plan's answers to them. E1 to E5 come from a fresh review of the changes made
+while closing the corners and of the core's floorplan. G1 to G18 come from a review of the signed-off
+channel, run at cases that it was never run at, and N1 to N5 from the review of the plan's next
+stage that answers them. M1 to M3 cover the model, the trim engine and the flow. V1 to V5 come
+from a review of the changes that the ratings, power-up and OTA work made beyond that plan (the
+output clamp, the power-up leakers, the row timing, the column clamp level, the OTA's cascodes,
+the DAC's mid unit), by a reviewer who read only the specification, the plan and a list of the
+changes.
 
 Findings
 --------
@@ -31,8 +37,8 @@ Findings
        exposures in the last 2.4 us of the previous row). The datasheet states what continuous
        light adds.
      - read bench (exposure pulse). ``make light`` runs the light-left-on case outside CI: at
-       0.65 nA the column ramps 111 mV through the reset sample and settling reads 2.76 us (light
-       bench, tt, schematic).
+       0.65 nA the column ramps 94 mV through the reset sample and settling reads 2.76 us (light
+       bench, tt, extracted core, 0.5 us rst pulse).
    * - R2
      - high
      - Settling judged against the held output counts the S_in pedestal (a few mV at phs) as a
@@ -145,8 +151,8 @@ Findings
      - The row timing fixes the frame reset as the reset inside the previous read row, with rs
        high (rolling reset). A shutter reset with rs low is not supported, and the datasheet
        states the shift it gives.
-     - benches/row.spice; every read bench resets with rs high. The rs-low shift was run once
-       outside CI and is stated in the datasheet.
+     - benches/row.spice; every read bench resets with rs high. The rs-low shift (-61.7 mV at
+       tt, extracted core, ``make shutter``) is stated in the datasheet.
    * - F1
      - high
      - Read noise at 85 C with the smallest capacitors: 321 uV at ss, 3.0 V, bcs passives and
@@ -258,7 +264,7 @@ Findings
        would put the zero below the GBW.
      - The resistor is set near 2/gm of the second stage (9.4 kOhm).
      - stab rows.
-   * - G1
+   * - E1
      - medium
      - The pair (4 x 28/2 um) adds about 0.2 pF of input capacitance to the island, so the
        frozen-noise multiplier (Cs + Cp)/Cf is about 1.3 times Cs/Cf at bcs, not 1.07. A noise
@@ -266,7 +272,7 @@ Findings
      - None needed in the design. The noise bench takes Cp from the measured noise gain of the
        amplify configuration, so the island capacitance is measured in place at every corner.
      - noise bench (``cp_ff``, 135 fF at ss_hot_bcs on the extracted core).
-   * - G2
+   * - E2
      - medium
      - The 9/1 um mirror at about 16.5 uA has gm near 0.93 to 0.98 Gm, so the excess noise factor
        falls by only about a fifth, and the hand total at ss_hot_bcs is about 295 uV.
@@ -274,7 +280,7 @@ Findings
        0.34 V apart at ss_hot and CMRR fell to 40 dB (doc/design_notes.md). The row is held by
        the measured estimate, and the follower change takes the column term down.
      - noise row at all five corners, read on the extracted core.
-   * - G3
+   * - E3
      - low
      - The feed (23 to 31 MOhm in place at the ss corners) sits in parallel with the cascoded tail,
        so the feed rather than the tail limits common-mode and ground rejection at the hot corners.
@@ -283,18 +289,224 @@ Findings
        neither feed nor tail worth more than 0.1 dB of ground rejection, so the pair's drain
        asymmetry sets what is left. Open: listed in signoff/pending with its figures.
      - OTA bench (``make ota``), ideal-tail and ideal-feed copies.
-   * - G4
+   * - E4
      - low
      - A 40/10 um PMOS of four fingers is about 43 um long; with well ties only at its ends, its
        middle lies about 22 um from a tie.
      - The core's PMOS rows have well-tie rails along their long sides.
      - kit DRC of the core; the layout PNG (doc/core_layout.png).
-   * - G5
+   * - E5
      - low
      - At the plan's assumed ff_cold Gm of 1.33 times typical, 250 nA units give a range of
        +-15.0 mV with no margin.
      - The Gm at ff_cold is measured (about 1.0 to 1.1 times typical), not assumed.
      - trim row at every corner on the extracted core (19.0 mV at ff_cold).
+   * - G1
+     - high
+     - The trim DAC's PMOS switches saw 3.54 V gate-source at ff_cold while tdn rose towards vdda,
+       and 3.43 V for 0.1 us in an ordinary full read at 3.6 V, against the kit's 3.3 V.
+     - Low-side steering: NMOS switches (0 or vclk on their gates) steer each group into one of two
+       sum nodes, and an NMOS cascode each carries a sum up to tdp or tdn, with vbt from a local
+       stack.
+     - stress row (stress_gate) at every corner; ``make crossings``.
+   * - G2
+     - high
+     - Twice over-range light at ff, 3.6 V, 85 C clipped out at 0 V while tdn sat within 10 mV of
+       vdda, so the second-stage PMOS held 3.51 V gate-drain for 5.6 us.
+     - A PMOS clamp (xclamp) takes the mirror's current once tdn comes within about 0.4 V of vdda,
+       so the second stage keeps gate-drain at or below 3.3 V with out at 0 V. No clamp on out was
+       needed.
+     - stress row with the over-range read; tdn_headroom_min_v printed by the stress bench.
+   * - G3
+     - high
+     - vdda ramping before vclk forward-biased the S_rst PMOS and dummy wells (on vclk) by 1.2 to
+       1.37 V for about 12 us, 0.5 to 0.8 mA a column into vclk.
+     - Both wells are back on vdda, which is never below the island or out. S_rst is 12% wider for
+       the body effect.
+     - powerup rows (powerup_forward, powerup_second_row) at every corner, both orders.
+   * - G4
+     - medium
+     - S_rst's PMOS at 5/0.4 um (under the rated 0.5 um) saw 3.31 V gate-drain after a saturated
+       read.
+     - S_rst's PMOS is 7.0/0.5 um.
+     - stress row.
+   * - G5
+     - medium
+     - CMRR was 72.0 dB at ss_hot_bcs and set by the pair's unequal drain voltages (tdn 34 to 38 mV
+       above tdp); an ideal tail moved it by 0.02 dB.
+     - NMOS cascodes on the pair with gates on vgdeg hold both pair drains at one level; the tail
+       lost its cascode; one DAC unit always feeds tdp so the halves are equal at code 16; the
+       second stage is 16/0.8 um so tdn sits within a few mV of tdp. Ground rejection still does
+       not follow the tail (open, ota_cmrr_source).
+     - OTA rows (ota_cmrr, ota_pair_drains, ota_tail_cmrr, ota_tail_ground, ota_feed_shift,
+       ota_matched_shift) at every corner; doc/design_notes.md.
+   * - G6
+     - high
+     - The written OTA procedure left sizes open and took the tail current from Gm; run on the
+       Differential Amplifier lecture notes' design example it gave W3/L3 of 8.7 to 72 and W1/L1 of
+       70 against 8 and 18.4.
+     - scripts/ota_sizing.py sets one value at each step from the slew-rate, ICMR, gain and CMRR
+       equations.
+     - tests/test_ota_sizing.py (the notes' example, a moderate-inversion case and a specification
+       that cannot be met).
+   * - G7
+     - medium
+     - Cc's plate covered half of DAC groups 4 and 3 and a third of the vbu reference, and the
+       triode degeneration devices sat side by side at a row end.
+     - Cc sits off the unit array; the four triode halves are drawn A B B A with dummies.
+     - LVS of the core, doc/core_layout.png, offset row.
+   * - G8
+     - medium
+     - Comments beside the OTA's devices did not match the operating point (degeneration factor,
+       bias currents, diode overdrive).
+     - Comments in circuits/ota.spice state what the tt operating point shows.
+     - reading against the OTA bench and an operating point at tt.
+   * - G9
+     - high
+     - The datasheet gave -16.5 mV for a shutter reset where the bench gave -62.4 mV.
+     - The shutter figure is rerun on this design (-61.7 mV at tt, extracted core) and stated
+       under known limits; exposure control is later work.
+     - shutter bench (``make shutter``).
+   * - G10
+     - medium
+     - The dummy_phase fault moved the fitted S_rst step from -10.0 to -39.2 mV, but only a
+       transistor row caught it.
+     - A row on the fitted S_rst step (model_srst_step), with a fault entry on it.
+     - model_fit bench; dummy_phase fault.
+   * - G11
+     - medium
+     - The model was compared only where it was fitted, and its settling never.
+     - A held-out read (code 31, and a 0.25 V swing) is compared in the model bench (model_heldout
+       row), and the model's settling time is printed beside the transistors'.
+     - model bench at every corner.
+   * - G12
+     - low
+     - The logic bench looked for unknowns at five instants, and a trim_engine that reset to code 0
+       passed it.
+     - The logic bench takes the reset test's own failures and checks every clock edge.
+     - logic bench; a case in tests/logic.
+   * - G13
+     - medium
+     - Noise (282.65 uV) and reset margin (52.05 deg) at ss_hot_bcs sat close to their targets.
+     - Targets kept through the OTA changes; the figures are in the README.
+     - noise and stab rows.
+   * - G14
+     - low
+     - The dark read after a saturated or a full row differed by 4 to 8 mV at the column; image lag
+       was not stated.
+     - The stress bench reads dark after the full and the saturated rows, and the datasheet states
+       the lag.
+     - stress bench.
+   * - G15
+     - medium
+     - ``make read`` on a fresh clone stopped with SIGNOFF ERROR because the core's schematic is
+       written by ``make layout``.
+     - The read and plot targets build what they need.
+     - a fresh clone.
+   * - G16
+     - low
+     - The trim step per code had two undefined figures, the flow's RC corner was not stated, and
+       this review had no entries for the model, trim_engine and flow.
+     - One definition of the step, the RC corner stated, entries M1 to M3 below.
+     - reading.
+   * - G17
+     - low
+     - The stab bench's amplify-phase loop gain below 30 kHz read 20 to 25 dB under the OTA's gain
+       times the feedback factor.
+     - See the stab bench and the datasheet's loop-gain plot.
+     - stab bench.
+   * - G18
+     - medium
+     - The ripple row is judged at 100 kHz only, which is not the worst frequency (20.3 dB at 1
+       MHz, tt).
+     - Not built here: a ripple sweep is later work (signoff/pending, ripple_sweep).
+     - none yet.
+   * - N1
+     - high
+     - Freeing 0.45 V of feed headroom by lowering the degeneration diode's overdrive would put the
+       triode devices in weak inversion.
+     - The diode keeps its overdrive. With the tail no longer cascoded, the feed (about 190 MOhm at
+       tt) lies two decades above the tail, so it needs no cascode: an ideal feed moves CMRR and
+       ground rejection by under 0.2 dB.
+     - ota_feed_shift row; INL row.
+   * - N2
+     - high
+     - A second stage at the mirror's current density would tie the mirror's gm to it and raise
+       noise to 310 to 320 uV.
+     - The pair's drains are equalised by cascodes, and the mirror is unchanged.
+     - noise row; ota_pair_drains row.
+   * - N3
+     - medium
+     - The plan's CMRR = gm1 rds5 gives 74.6 dB for a 34 MOhm tail, two decades off the mirror-
+       loaded term.
+     - The mirror-loaded expression is used in scripts/ota_sizing.py, and the bench's copies
+       decide.
+     - OTA rows.
+   * - N4
+     - medium
+     - An output clamp alone would have a window of only 0.29 to 0.32 V.
+     - tdn is bounded instead, at least 0.3 V below vdda; no clamp on out.
+     - stress row, tdn_headroom_min_v; INL row.
+   * - N5
+     - medium
+     - The planned trim range at 1.33 times typical Gm is under the 18 mV span target.
+     - Spans are measured at every corner; the S_rst dummy was resized for the larger S_rst.
+     - trim rows.
+   * - M1
+     - medium
+     - A first-order model fitted at two reads can hide a wrong slope or step.
+     - The held-out read and the S_rst-step row (G10, G11) bound it.
+     - model and model_fit benches.
+   * - M2
+     - medium
+     - A trim engine that clamps an out-of-range code passes a part that trim cannot correct.
+     - The engine fails the part; the trim_clamp fault checks it.
+     - logic bench, trim_clamp fault.
+   * - M3
+     - low
+     - A flow judged at global routing or at one library corner overstates slack.
+     - Slack is read from the final reports at the slow and fast libraries with a 5% derate.
+     - flow bench.
+   * - V1
+     - high
+     - With vdda up and vclk down, the output clamp's vclk end becomes its source: voc, made from
+       vdda, sits near 1 V, S_rst is closed, out sits near 2.5 V, and 0.15 to 0.25 mA a column
+       flows into the unpowered vclk.
+     - The clamp's drain is fed from vdda through an NMOS whose gate is vclk, so the path is open
+       while vclk is down.
+     - powerup bench (both orders); reading of circuits/cds_stage.spice.
+   * - V2
+     - medium
+     - After an over-range read, S_rst closing at the row start drags the column about 0.17 V under
+       the clamp level, which left the select device (gate 3.6 V) 10 mV inside its rating with the
+       clamp at 0.48 V.
+     - phr and phs close at 7.85 us, after rs falls, so the drag lands while no select gate is high
+       (benches/row.spice, t_close). The clamp level stays at 0.48 V for S_in's sake.
+     - stress row at every corner and at ff, 3.6 V, 85 C (``make crossings``).
+   * - V3
+     - medium
+     - Pair cascodes gated from vgdeg left the pair only 46 mV over its saturation voltage at
+       ss_hot (20/1 um cascodes), short of a 50 mV margin, and less on the heavier side of an
+       unbalanced pair.
+     - The cascodes are 20/0.5 um in four fingers, nearer weak inversion, which leaves the pair 118
+       mV and the cascodes 93 mV over saturation at ss_hot (operating point, schematic).
+     - OTA bench rows (ota_cmrr, Gm, A0) at every corner; INL row.
+   * - V4
+     - low
+     - The vclk-gated feed of the output clamp would see 3.6 V from gate to drain while vdda is up
+       at 3.6 V and vclk stays down.
+     - A second NMOS above it, gated from a node about 1.9 V above vssa made on the clamp bias
+       current, keeps the vclk-gated device under 1 V of gate-drain.
+     - reading of circuits/cds_stage.spice; not simulated with vclk held down for 1 ms (power-up
+       bench holds it 20 us).
+   * - V5
+     - low
+     - settle_us is timed from the rst rise, so a 0.6 us pulse uses 0.6 us of the 1.5 us budget,
+       and the continuous-light figure moves from 2.6 to 2.2 us.
+     - The pulse is 0.5 us, which keeps the reset lag under 0.5 mV and the power-up second row
+       under 0.4 mV while settle_us stays at 1.13 us at ss_hot (1.25 us with 0.6 us). The settling
+       budget is the pulse plus the settling of the step at the rst fall.
+     - read row at every corner (settle_us); light bench.
 
 Photodiode junction change
 --------------------------

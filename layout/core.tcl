@@ -3,8 +3,9 @@ box 0 0 0 0
 
 # DEVICE SIZES
 # w is the width of one finger (the schematic gives the total), nf the finger count. Each plong row
-# holds two fingers of each of its three devices, load is half of one mirror device, and r_null
-# is drawn as two in series.
+# holds two fingers of each of its three devices, load is half of one mirror device, deg holds the
+# four triode halves between two dummies, r_null is drawn as two in series, and hold is the five
+# bits' bit_b capacitors, a finger each, with every strip on vssa.
 array set size {
     unit        {w 0.4  l 10  nf 1}
     bias        {w 3    l 2   nf 1}
@@ -12,30 +13,39 @@ array set size {
     cas_diode   {w 0.3  l 6   nf 1}
     deg_ref     {w 0.8  l 5   nf 1}
     in          {w 7    l 2   nf 4}
-    deg         {w 5.6  l 1   nf 2}
-    tail_cas    {w 7.8  l 1   nf 2}
+    deg         {w 2.8  l 1   nf 6}
+    pair_cas    {w 5    l 0.5 nf 4}
     tail        {w 7.8  l 2   nf 2}
     sink        {w 5.5  l 2   nf 4}
     plong       {w 10   l 10  nf 6}
     load        {w 4.5  l 1   nf 1}
-    out         {w 10   l 0.8 nf 2}
+    out         {w 8    l 0.8 nf 2}
+    clamp       {w 10   l 0.5 nf 1}
+    bl_src      {w 0.3  l 4   nf 1}
+    bl_sink     {w 0.3  l 2   nf 1}
     ref_cas     {w 0.9  l 1   nf 1}
     ref_sink    {w 0.9  l 2   nf 1}
     ref_p       {w 2    l 2   nf 2}
     inv_p       {w 1    l 0.5 nf 2}
     inv_n       {w 0.6  l 0.6 nf 2}
-    sw          {w 1    l 0.5 nf 10}
+    sw          {w 0.6  l 0.6 nf 10}
+    cas         {w 2    l 1   nf 1}
+    bt_psrc     {w 1    l 2   nf 1}
+    bt_cas      {w 0.4  l 1   nf 1}
+    bt_diode    {w 0.5  l 4   nf 1}
+    hold        {w 2    l 2   nf 5}
     r_link      {w 2    l 4}
     r_null      {w 1    l 18}
     c_comp      {w 29.4 l 29.4}
+    c_vbt       {w 10   l 10}
 }
 
 # SPINES
 # Metal4 columns that join a net's tracks across channels, or a rail to its supply
 array set spine_x {
-    g4 36  g3 37  g2 38  g1 39  g0 40  vbu 41
+    g4 36  g3 37  g2 38  g1 39  g0 40  vbu 41  sump 42
     vssa 34.5  tdp 43  tdn 44  vbc 45  vbn 46  ibias 47  vbp 48  out 49  tail 50
-    vgdeg 51  comp 52  inn 53  inp 54  s1 55  s2 56  vdda 78
+    vgdeg 51  comp 52  inn 53  inp 54  s1 55  s2 56  d1 31.5  d2 32.5  vbl 59  vbt 76.5  vdda 78
 }
 
 # GEOMETRY HELPERS
@@ -289,15 +299,16 @@ proc rail_label {net x y} {
 
 # UNIT ARRAY
 # Seven rows of eight fingers: an end dummy, three drain-sharing pairs, an end dummy. Drains sit
-# on strips 2, 4 and 6, so each pair belongs to one group. Group 0 has a single unit, so its row
-# stops after strip 7, where a dummy tied to group 0 shares its drain. Full dummy rows sit above
-# and below. The groups' centroids meet at the middle of the array, except group 0 and the
-# reference diode.
+# on strips 2, 4 and 6, so each pair belongs to one group. The middle row holds the two single
+# units, sump's and group 0's, on either side of group 1, each beside a dummy tied to its drain.
+# That row stops after strip 7, and its two left fingers are the dummies. Full dummy rows sit above
+# and below. The groups' centroids meet at the middle of the array, except the reference diode's
+# and those of the two single units, which sit mirrored about it.
 set array_rows {
     {g4 vbu g4}
     {g4 g2 g4}
-    {g3 V g3}
-    {vbu g1 g0}
+    {g3 vbu g3}
+    {sump g1 g0}
     {g3 V g3}
     {g4 g2 g4}
     {g4 vbu g4}
@@ -332,7 +343,7 @@ foreach slots $array_rows {
     # gates: units joined across their strips, dummies tied to a strip beside them
     set gates {V vbu vbu vbu vbu vbu vbu V}
     if {[lindex $slots 1] eq "V"} { lset gates 3 V; lset gates 4 V }
-    if {$nf == 7} { set gates {V vbu vbu vbu vbu vbu g0} }
+    if {$nf == 7} { set gates {V V vbu vbu vbu vbu g0} }
     for {set k 1} {$k < $nf - 1} {incr k} {
         if {[lindex $gates $k] eq "vbu" && [lindex $gates [expr {$k + 1}]] eq "vbu"} { bridge $name $k }
     }
@@ -340,6 +351,8 @@ foreach slots $array_rows {
     if {$nf == 8} {
         gate_to_strip $name 8 l
     } else {
+        gate_to_strip $name 1 b
+        gate_to_strip $name 2 l
         gate_to_strip $name 7 l
         fixed_pin a$row $name 7 g0
     }
@@ -360,22 +373,26 @@ stack vssa $spine_x(vssa) $rail1
 cover adum0 $rail0
 rect m1 [expr {[get adum1 x0] + 0.05}] [expr {[get adum1 y0] + 0.1}] [expr {[get adum1 x1] - 0.05}] $rail1
 
-# sources: Metal2 down each source column from rail to rail, broken at the group 0 row
+# sources: Metal2 down each source column from rail to rail, broken at the middle row's strips
+# that carry sump or group 0
 foreach k {0 1 3 5 7 8} {
     set x [sx adum0 $k]
-    if {$k == 7} {
+    if {$k in {0 1 7}} {
         rect m2 [expr {$x - 0.1}] [expr {$rail0 - 0.15}] [expr {$x + 0.1}] [expr {[get arow3 y0] - 0.1}]
         rect m2 [expr {$x - 0.1}] [expr {[get arow4 y0] + 0.2}] [expr {$x + 0.1}] [expr {$rail1 + 0.15}]
     } else {
         rect m2 [expr {$x - 0.1}] [expr {$rail0 - 0.15}] [expr {$x + 0.1}] [expr {$rail1 + 0.15}]
     }
+    if {$k in {0 1}} {
+        rect m2 [expr {$x - 0.2}] [get arow3 bot] [expr {$x + 0.2}] [get arow3 top]
+    }
     via 1 $x $rail0 0.15 0.1
     via 1 $x $rail1 0.15 0.1
 }
 
-# unit gates: Metal2 down the centres of fingers 1 and 5, with a via onto every unit row's gate
-# contact, since the dummy pairs split their rows' gates in two
-foreach f {1 5} {
+# unit gates: Metal2 down the centres of fingers 2 and 5, with a via onto every unit row's gate
+# contact, since the dummy pair splits its row's gates in two
+foreach f {2 5} {
     set vbu_x [gx arow0 $f]
     rect m2 [expr {$vbu_x - 0.1}] [expr {[get arow0 top] + 0.14}] [expr {$vbu_x + 0.1}] [expr {$track(a6,vbu) + 0.15}]
     for {set row 0} {$row < 7} {incr row} {
@@ -383,11 +400,11 @@ foreach f {1 5} {
         rect m1 [expr {$vbu_x - 0.11}] [expr {$v - 0.15}] [expr {$vbu_x + 0.11}] [expr {$v + 0.15}]
         via 1 $vbu_x $v 0.11 0.1
     }
-    foreach row {0 3 6} {
+    foreach row {0 2 6} {
         via 2 $vbu_x [reach a$row vbu $vbu_x] 0.1 0.15
     }
 }
-foreach {net chans} {g4 {a0 a1 a5 a6} g3 {a2 a4} g2 {a1 a5} g1 a3 g0 a3 vbu a6} {
+foreach {net chans} {g4 {a0 a1 a5 a6} g3 {a2 a4} g2 {a1 a5} g1 a3 g0 a3 sump a3 vbu a6} {
     foreach ch $chans {
         reach $ch $net $spine_x($net)
         lappend spines($net) $ch
@@ -395,16 +412,17 @@ foreach {net chans} {g4 {a0 a1 a5 a6} g3 {a2 a4} g2 {a1 a5} g1 a3 g0 a3 vbu a6} 
 }
 
 # DAC CONTROL ROW
-# NMOS over a substrate rail, then the vclk inverters and the vdda switches in wells of their own.
+# NMOS over a substrate rail, with the vclk inverters and the vdda sources in wells of their own
 set y0 [expr {$rail1 + 0.9}]
 set rail [expr {$rail1 + 0.3}]
 set x [expr {$left + 0.3}]
 set x [expr {[mos ref_sink nmos ref_sink $x $y0] + 0.6}]
 set x [expr {[mos ref_cas nmos ref_cas $x $y0] + 0.6}]
+set x [expr {[mos bt_diode nmos bt_diode $x $y0] + 0.6}]
+set x [expr {[mos bt_cas nmos bt_cas $x $y0] + 0.6}]
 set x [expr {[mos invn_a nmos inv_n $x $y0] + 0.6}]
 set x [expr {[mos invn_b nmos inv_n $x $y0] + 0.6}]
 set x [mos invn_c nmos inv_n $x $y0 nf 1]
-set k_nmos_end $x
 
 set nrail [expr {$rail1 + 1.7}]
 set y0p [expr {$nrail + 0.3}]
@@ -415,21 +433,33 @@ set x [expr {[mos invp_b pmos inv_p $x $y0p] - 0.6}]
 set x [mos invp_c pmos inv_p $x $y0p nf 1]
 ntap [expr {$vclk_start + 0.62}] [expr {$x - 0.62}] $nrail
 set vclk_rail [list [expr {$vclk_start + 1.0}] $nrail]
+
+set x [expr {$x + 2.0}]
+set x [expr {[mos sw nmos sw $x $y0] + 0.6}]
+set x [expr {[mos cas_p nmos cas $x $y0] + 0.6}]
+# The hold device's 0.9 um gap keeps its strip ties on the rail clear of the vias of the array's
+# source columns below.
+set x [expr {[mos cas_n nmos cas $x $y0] + 0.9}]
+set x [mos hold nmos hold $x $y0]
 set x [expr {$x + 3.0}]
 set vdda_start $x
-set x [expr {[mos sw pmos sw $x $y0p] - 0.6}]
-set x [mos ref_p pmos ref_p $x $y0p conn_gates 1]
+set x [expr {[mos ref_p pmos ref_p $x $y0p conn_gates 1] - 0.6}]
+set x [mos bt_psrc pmos bt_psrc $x $y0p]
 ntap [expr {$vdda_start + 0.62}] [expr {max($x - 0.62, $spine_x(vdda) + 0.5)}] $nrail
 set kvdda_rail $nrail
 
 # sources onto the rails
 foreach d {invn_a invn_b invn_c invp_a invp_b invp_c sw} { padfill $d }
+foreach d {bt_cas bt_diode} { stripfill $d }
 tie ref_sink 1 $rail1
+tie bt_diode 1 $rail1
 tie invn_a 1 $rail1
 tie invn_b 1 $rail1
 tie invn_c 1 $rail1
+for {set k 0} {$k <= 5} {incr k} { tie hold $k $rail1 }
 foreach d {invp_a invp_b invp_c} { tie $d 1 $nrail }
 tie ref_p 1 $kvdda_rail
+tie bt_psrc 1 $kvdda_rail
 
 pin ck ref_sink 0 ref_mid
 gpin ck ref_sink 0 vbn
@@ -447,25 +477,67 @@ foreach d {invn_c invp_c} {
     pin ck $d 0 bit_b0
     gpin ck $d 0 trim0
 }
-foreach k {0 1 2 3 4 5 6 7 8 9 10} net {tdn g4 tdp g3 tdn g2 tdp g1 tdn g0 tdp} {
+foreach k {0 1 2 3 4} net {bit_b4 bit_b3 bit_b2 bit_b1 bit_b0} {
+    gpin ck hold $k $net
+}
+foreach k {0 1 2 3 4 5 6 7 8 9 10} net {sumn g4 sump g3 sumn g2 sump g1 sumn g0 sump} {
     pin ck sw $k $net
 }
-foreach k {0 1 2 3 4 5 6 7 8 9} net {bit_b4 trim4 trim3 bit_b3 bit_b2 trim2 trim1 bit_b1 bit_b0 trim0} {
+foreach k {0 1 2 3 4 5 6 7 8 9} net {trim4 bit_b4 bit_b3 trim3 trim2 bit_b2 bit_b1 trim1 trim0 bit_b0} {
     gpin ck sw $k $net
 }
+foreach {d source drain} {cas_p sump tdp cas_n sumn tdn} {
+    pin ck $d 0 $source
+    pin ck $d 1 $drain
+    gpin ck $d 0 vbt
+}
+pin ck bt_cas 0 vbt
+pin ck bt_cas 1 bt_mid
+gpin ck bt_cas 0 vbt
+pin ck bt_diode 0 bt_mid
+gpin ck bt_diode 0 bt_mid
 pin ck ref_p 0 ref_p
 pin ck ref_p 2 vbu
 gpin ck ref_p 0 ref_p
+pin ck bt_psrc 0 vbt
+gpin ck bt_psrc 0 ref_p
 
 set top 0
-foreach d {ref_sink ref_cas invn_a sw ref_p} {
+foreach d {ref_sink ref_cas invn_a sw cas_p ref_p} {
     set top [expr {max($top, [get $d y1])}]
 }
-set ck_top [channel ck [expr {$top + 0.3}] {g4 g3 g2 g1 g0 vbu tdp tdn vbc vbn}]
+set ck_base [expr {$top + 0.3}]
+set ck_top [channel ck $ck_base {g4 g3 g2 g1 g0 vbu sump tdp tdn vbc vbn vbt}]
 stack vssa $spine_x(vssa) $rail1
+
+# CASCODE BIAS CAPACITOR
+# Right of the DAC row beside its channel and right of the vdda spine, clear of every track and of
+# Cc, so nothing runs under either plate.
+set x [expr {$spine_x(vdda) + 1.0}]
+box ${x}um [q $ck_base]um ${x}um [q $ck_base]um
+set cap [magic::gencell_create cap_cmim sg13g2 $size(c_vbt)]
+select cell $cap
+lassign [box values] bx0 by0 bx1 by1
+select clear
+
+# top plate (vbt) on TopMetal1 to a Metal5 island left of the plate, then down to its spine
+set y [expr {($by0 + $by1) / 2.0}]
+rect m6 [expr {$spine_x(vbt) - 1.0}] [expr {$y - 1.0}] [expr {$bx0 + 3.0}] [expr {$y + 1.0}]
+rect m5 [expr {$spine_x(vbt) - 1.0}] [expr {$y - 1.0}] [expr {$spine_x(vbt) + 1.0}] [expr {$y + 1.0}]
+rect via5 [expr {$spine_x(vbt) - 0.5}] [expr {$y - 0.5}] [expr {$spine_x(vbt) + 0.5}] [expr {$y + 0.5}]
+via 4 $spine_x(vbt) $y 0.15 0.5
+lappend stacks(vbt) $y
+
+# bottom plate (vssa) on Metal5 down to the array's top rail
+set x [expr {($bx0 + $bx1) / 2.0}]
+rect m5 [expr {$x - 1.0}] [expr {$rail1 - 0.5}] [expr {$x + 1.0}] [expr {$by0 + 1.0}]
+foreach n {1 2 3} { via $n $x $rail1 0.15 0.15 }
+via 4 $x $rail1 0.15 0.5
+foreach m {m2 m3 m4} { rect $m [expr {$x - 0.2}] [expr {$rail1 - 0.2}] [expr {$x + 0.2}] [expr {$rail1 + 0.2}] }
 
 # INPUT PAIR, DEGENERATION AND RESISTORS
 # The pair is a cross-quad: n1 and p1 in the lower row, p2 and n2 above, dummies at both ends.
+# The triode halves follow in one device, n1 p1 p2 n2 between dummies tied to s1.
 set qrail1 [expr {$ck_top + 0.4}]
 set y0 [expr {$qrail1 + 0.6}]
 set x $left
@@ -478,28 +550,30 @@ ptap $left [expr {max($x, $spine_x(vssa)) + 0.5}] $qrail1
 stack vssa $spine_x(vssa) $qrail1
 cover qdum0 $qrail1
 cover qdum1 $qrail1
-set rx 36.0
+set rx [expr {$x + 1.5}]
 set rx [expr {[res r_null_a r_null $rx [expr {$y0 + 1.0}]] + 1.0}]
 set rx [expr {[res r_null_b r_null $rx [expr {$y0 + 1.0}]] + 1.0}]
 res r_link r_link $rx [expr {$y0 + 1.0}]
 
-foreach {d drain source gate} {in_n1 tdp s1 inn in_p1 tdn s2 inp} {
+foreach {d drain source gate} {in_n1 d1 s1 inn in_p1 d2 s2 inp} {
     foreach k {0 2 4} { pin cq1 $d $k $drain }
     foreach k {1 3} { pin cq1 $d $k $source }
     gpin cq1 $d 1 $gate
 }
-pin cq1 deg 0 s1
-pin cq1 deg 1 tail
-pin cq1 deg 2 s2
-gpin cq1 deg 0 vgdeg
-gpin cq1 deg 1 vgdeg
+foreach k {1 2 3 4 5} net {s1 tail s2 tail s1} { pin cq1 deg $k $net }
+foreach k {1 2 3} { bridge deg $k }
+gpin cq1 deg 2 vgdeg
+gate_to_strip deg 0 r
+gate_to_strip deg 1 l
+gate_to_strip deg 5 r
+gate_to_strip deg 6 l
 hpin cq1 r_null_a l tdn
 hpin cq1 r_null_a r null_mid
 hpin cq1 r_null_b l null_mid
 hpin cq1 r_null_b r comp
 hpin cq1 r_link l ibias
 hpin cq1 r_link r vbn
-set cq1_top [channel cq1 [expr {[get in_n1 y1] + 0.3}] {tdp tdn s1 s2 inn inp vgdeg tail comp ibias vbn}]
+set cq1_top [channel cq1 [expr {[get in_n1 y1] + 0.3}] {d1 d2 tdn s1 s2 inn inp vgdeg tail comp ibias vbn}]
 
 set qrail2 [expr {$cq1_top + 0.4}]
 set y0 [expr {$qrail2 + 0.6}]
@@ -509,25 +583,31 @@ set x [expr {[mos in_p2 nmos in $x $y0 conn_gates 1] + 0.6}]
 set x [expr {[mos in_n2 nmos in $x $y0 conn_gates 1] + 0.6}]
 set x [expr {[mos qdum3 nmos in $x $y0 nf 1 viasrc 0 viadrn 0] + 0.8}]
 
-# bias and tail devices beside the upper row of the pair
+# tail, pair cascodes and bias devices beside the upper row of the pair
 set x [expr {[mos tail nmos tail $x $y0] + 0.6}]
-set x [expr {[mos tail_cas nmos tail_cas $x $y0 conn_gates 1] + 0.6}]
+set x [expr {[mos pcas_n nmos pair_cas $x $y0 conn_gates 1] + 0.6}]
+set x [expr {[mos pcas_p nmos pair_cas $x $y0 conn_gates 1] + 0.6}]
 set x [expr {[mos sink nmos sink $x $y0 conn_gates 1] + 0.6}]
 set x [expr {[mos bias nmos bias $x $y0] + 0.6}]
 set x [expr {[mos pbias_sink nmos pbias_sink $x $y0] + 0.6}]
 set x [expr {[mos cas_diode nmos cas_diode $x $y0] + 0.6}]
-set x [mos deg_ref nmos deg_ref $x $y0]
+set x [expr {[mos deg_ref nmos deg_ref $x $y0] + 0.6}]
+set x [mos bl_sink nmos bl_sink $x $y0]
 ptap $left [expr {$x + 0.5}] $qrail2
 stripfill cas_diode
-foreach {d k} {tail 1 sink 1 sink 3 bias 1 pbias_sink 1 cas_diode 1} { tie $d $k $qrail2 }
-pin cq2 tail 0 tail_x
-pin cq2 tail 2 tail_x
+stripfill bl_sink
+foreach {d k} {tail 1 sink 1 sink 3 bias 1 pbias_sink 1 cas_diode 1 bl_sink 1} { tie $d $k $qrail2 }
+pin cq2 tail 0 tail
+pin cq2 tail 2 tail
 gpin cq2 tail 0 vbn
 bridge tail 0
-pin cq2 tail_cas 0 tail
-pin cq2 tail_cas 1 tail_x
-pin cq2 tail_cas 2 tail
-gpin cq2 tail_cas 0 vbc
+foreach {d source drain} {pcas_n d1 tdp pcas_p d2 tdn} {
+    foreach k {0 2 4} { pin cq2 $d $k $source }
+    foreach k {1 3} { pin cq2 $d $k $drain }
+    gpin cq2 $d 1 vgdeg
+}
+pin cq2 bl_sink 0 vbl
+gpin cq2 bl_sink 0 vbn
 pin cq2 sink 0 out
 pin cq2 sink 2 out
 pin cq2 sink 4 out
@@ -545,14 +625,14 @@ stack vssa $spine_x(vssa) $qrail2
 cover qdum2 $qrail2
 cover qdum3 $qrail2
 
-foreach {d drain source gate} {in_p2 tdn s2 inp in_n2 tdp s1 inn} {
+foreach {d drain source gate} {in_p2 d2 s2 inp in_n2 d1 s1 inn} {
     foreach k {0 2 4} { pin cq2 $d $k $drain }
     foreach k {1 3} { pin cq2 $d $k $source }
     gpin cq2 $d 1 $gate
 }
 set top 0
 foreach d {in_p2 tail sink} { set top [expr {max($top, [get $d y1])}] }
-set cq2_top [channel cq2 [expr {$top + 0.3}] {tdp tdn s1 s2 inn inp vbn vbc tail vgdeg out ibias vbp}]
+set cq2_top [channel cq2 [expr {$top + 0.3}] {tdp tdn s1 s2 d1 d2 inn inp vbn vbc tail vgdeg out ibias vbp vbl}]
 
 # PMOS ROWS
 # The bias sources sharing one gate (cas_src, pbias, deg_src) take half their fingers in each row,
@@ -587,7 +667,9 @@ set prail_b [expr {$cpa_top + 0.7}]
 set y0 [expr {$prail_b + 0.3}]
 set x $left
 set x [expr {[mos plong_b pmos plong $x $y0 conn_gates 1] - 0.6}]
-set x [mos out pmos out $x $y0 conn_gates 1]
+set x [expr {[mos out pmos out $x $y0 conn_gates 1] - 0.6}]
+set x [expr {[mos clamp pmos clamp $x $y0] - 0.6}]
+set x [mos bl_src pmos bl_src $x $y0]
 ntap [expr {$left + 0.62}] [expr {max($x - 0.62, $spine_x(vdda) + 0.5)}] $prail_b
 stack vdda $spine_x(vdda) $prail_b
 foreach k {0 2 4 6} { tie plong_b $k $prail_b }
@@ -599,12 +681,20 @@ pin cpb out 0 out
 pin cpb out 2 out
 tie out 1 $prail_b
 gpin cpb out 0 tdn
-set cp_top [channel cpb [expr {[get plong_b y1] + 0.3}] {vbc vbp vgdeg tdn out}]
+padfill clamp
+pin cpb clamp 0 tdn
+pin cpb clamp 1 vssa
+gpin cpb clamp 0 vbl
+stripfill bl_src
+pin cpb bl_src 0 vbl
+tie bl_src 1 $prail_b
+gpin cpb bl_src 0 vbl
+set cp_top [channel cpb [expr {[get plong_b y1] + 0.3}] {vbc vbp vgdeg tdn out vssa vbl}]
 
 # COMPENSATION CAPACITOR
-# It sits over the left part of the unit array. The spines stay right of it, so that no signal
-# but out runs under the bottom plate.
-box ${left}um 0um ${left}um 0um
+# It sits above the top PMOS row at the left, clear of every channel, and the spines stay right of
+# it, so that nothing runs under the bottom plate.
+box ${left}um [q [expr {$cp_top + 0.6}]]um ${left}um [q [expr {$cp_top + 0.6}]]um
 set cap [magic::gencell_create cap_cmim sg13g2 $size(c_comp)]
 select cell $cap
 lassign [box values] cx0 cy0 cx1 cy1

@@ -10,6 +10,7 @@ module playback_tb;
   logic       phr = 1'b1;
   logic       phs = 1'b1;
   logic [4:0] trim = 5'd16;
+  int         wave = 0;  // waveform file, when asked for
 
   caycol_model model (.*);
 
@@ -56,7 +57,24 @@ module playback_tb;
     end
     $fclose(file);
     if (points == 0) $fatal(1, "playback: %s holds no points", path);
+    if (wave != 0) $fclose(wave);
     $finish(0);
+  end
+
+  // WAVEFORM
+  // With +wave=FILE, out is written every nanosecond, half a model step after its update, so
+  // that no line races the model.
+  initial begin
+    string path;
+    if ($value$plusargs("wave=%s", path)) begin
+      wave = $fopen(path, "w");
+      if (wave == 0) $fatal(1, "playback: can't write %s", path);
+      #0.5;
+      forever begin
+        $fdisplay(wave, "%.3f %.9f", $realtime, out);
+        #1;
+      end
+    end
   end
 
 endmodule

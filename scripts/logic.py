@@ -47,9 +47,12 @@ def main():
         failures += figure(output, "failures", log)
 
     # RESET
+    # Its own failed checks count with the bench's, and its unknowns are summed over every edge.
     reset = compile_bench("trim_reset_tb", RESET_SOURCES, folder)
     log = folder / "trim_reset_tb.log"
-    unknowns = figure(run_icarus(reset, [], log), "reset_unknowns", log)
+    output = run_icarus(reset, [], log)
+    unknowns = figure(output, "reset_unknowns", log)
+    failures += figure(output, "failures", log)
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

@@ -294,3 +294,17 @@ def run_bench(main, name):
     except (BenchError, subprocess.CalledProcessError, ValueError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 0.45u, 450n, 2e-6 or 10um; ValueError on anything else."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    mantissa, scale = match.groups()
+    return float(mantissa) * SCALES.get(scale, 1.0)

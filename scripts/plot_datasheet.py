@@ -15,6 +15,11 @@ GAIN = 4.0  # nominal CDS gain, refers output levels to the column line
 CODES = 32
 OFFSET_LIMIT_MV = 1.5
 PROBE_HZ = 1e5
+# The stab bench breaks the loop at the core's inn pin, and the drawn core's own capacitance from
+# inn to its gain nodes closes inner loops that the break leaves closed. Their Miller load reads
+# the amplify-phase loop gain low at low frequency (4 to 20 dB at 1 kHz over the layouts drawn so
+# far), so that curve starts where its phase was within 3 deg of the loop's in each of them.
+AMPLIFY_FROM_HZ = 3e5
 SIZE = (6.4, 4.0)
 DPI = 100
 CORNER_COLOURS = {
@@ -98,6 +103,13 @@ def read_loop_gain(folder):
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequency is not positive and increasing")
     return frequency, {"reset": (mag_reset, phase_reset), "amplify": (mag_amp, phase_amp)}
+
+
+def drawn(name, frequency):
+    """The points of a loop that the plot shows."""
+    if name == "amplify":
+        return frequency >= AMPLIFY_FROM_HZ
+    return np.ones(frequency.size, dtype=bool)
 
 
 def crossover(frequency, magnitude, phase):
@@ -261,6 +273,10 @@ def plot_loop_gain(image, folders):
         frequency, loops = read_loop_gain(folder)
         bench, source = run_netlist(folder)
         margins = {name: crossover(frequency, *curve) for name, curve in loops.items()}
+        if margins["amplify"][0] < AMPLIFY_FROM_HZ:
+            raise ValueError(f"{folder}: the amplify loop crosses 0 dB at "
+                             f"{margins['amplify'][0]:.4g} Hz, below the {AMPLIFY_FROM_HZ:.4g} Hz "
+                             "where its curve starts")
         runs.append((folder.name, bench, source, frequency, loops, margins))
     if not runs:
         raise ValueError("no run folders given")
@@ -274,9 +290,11 @@ def plot_loop_gain(image, folders):
     for corner, _, _, frequency, loops, margins in runs:
         for name, (magnitude, phase) in loops.items():
             f_cross, margin = margins[name]
-            magnitude_axis.semilogx(frequency, magnitude, styles[name], color=colour(corner),
-                                    linewidth=0.9)
-            phase_axis.semilogx(frequency, phase, styles[name], color=colour(corner), linewidth=0.9)
+            shown = drawn(name, frequency)
+            magnitude_axis.semilogx(frequency[shown], magnitude[shown], styles[name],
+                                    color=colour(corner), linewidth=0.9)
+            phase_axis.semilogx(frequency[shown], phase[shown], styles[name], color=colour(corner),
+                                linewidth=0.9)
             magnitude_axis.plot(f_cross, 0, "o", color=colour(corner), markersize=3)
             phase_axis.plot(f_cross, margin - 180, "o", color=colour(corner), markersize=3)
         label = f"{corner}: {margins['reset'][1]:.1f} / {margins['amplify'][1]:.1f} deg"
@@ -299,7 +317,8 @@ def plot_loop_gain(image, folders):
     for axis in (magnitude_axis, phase_axis):
         axis.grid(True, which="major", linewidth=0.4)
     magnitude_axis.set_title(f"loop gain T, {bench} bench at {len(runs)} corners ({source})\n"
-                             "dots at the 0 dB crossover", fontsize=8)
+                             f"dots at the 0 dB crossover, amplify phase from {AMPLIFY_FROM_HZ / 1e3:.0f} kHz, "
+                             "where its break holds", fontsize=8)
     figure.tight_layout()
     save(plt, figure, image)
 

@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
 import re
+from collections import namedtuple
 from fnmatch import fnmatch
 
 import numpy as np
 
-from measure import netlist_lines, run_post
+from measure import netlist_lines, run_post, spice_number
 
 MOS = re.compile(r"^sg13_(?:hv|lv)_([np])mos$")
 PASSIVES = {"cparasitic", "cap_cmim", "rppd", "rhigh", "rsil", "dantenna", "dpantenna", "ptap1", "ntap1"}
 GROUND = {"0", "gnd"}
 TRIM_PINS = {f"trim{bit}" for bit in range(5)}
-RAILS = {"vclk", "0"}
+RAILS = {"vclk", "vdda", "0"}
+
+# RATINGS
+RATING = 3.3   # V, gate-source, gate-drain and drain-source of every HV device
+HOLD = 2e-9    # s, shortest stress that counts
+ON = 0.5       # V of gate-source past zero, in the device's own polarity
+GAIN = 4       # held output over column difference
 
 # GROUPS
 # In the order printed. The bench's photodiode model is no part of the channel.
 GROUPS = ("pixel_reset", "pixel_follower", "pixel_select", "column_load", "s_in", "s_rst", "cds_clocks",
-          "ota", "trim_inverters", "trim_dac")
+          "output_clamp", "ota", "trim_inverters", "trim_dac")
 SKIPPED = ("xdiode.*",)
 BY_PATH = (
     ("pixel_reset", "xpixel.xreset"),
@@ -26,8 +33,14 @@ BY_PATH = (
     ("s_rst", "xchannel.xcds.xsrst_*"),
     ("s_rst", "xchannel.xcds.xdummy"),
     ("cds_clocks", "xchannel.xcds.xph*"),
+    ("cds_clocks", "xchannel.xcds.xleak_*"),
+    ("output_clamp", "xchannel.xcds.xoc*"),
 )
-CORE = "xchannel.xcore."
+CHANNEL = "xchannel"
+CORE = "xchannel.xcore"
+OTA = "xchannel.xcore.xota"
+
+Device = namedtuple("Device", "path polarity drain gate source bulk")
 
 
 def positional(line):
@@ -38,9 +51,11 @@ def positional(line):
 
 
 def read_netlist(folder):
-    """Subcircuits and top-level instances of the deck signoff ran (run.sp) and its cells."""
+    """Subcircuits, top-level instances and plain numeric .params of the deck signoff ran (run.sp)
+    and its cells. A .param set by an expression is kept as its text."""
     subcircuits = {}
     top = []
+    params = {}
     for name in ("run.sp", "cells.spice"):
         path = folder / name
         if not path.is_file():
@@ -62,6 +77,9 @@ def read_netlist(folder):
                 in_control = False
             elif in_control:
                 continue
+            elif keyword == ".param" and current is None:
+                for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}=]+)", line[len(".param"):]):
+                    params[key] = value
             elif keyword == ".subckt":
                 if current is not None or len(tokens) < 2:
                     raise ValueError(f"{name}: bad .subckt line: {line}")
@@ -77,11 +95,22 @@ def read_netlist(folder):
                 (subcircuits[current][1] if current else top).append(tokens)
         if current is not None:
             raise ValueError(f"{name}: .subckt {current} has no .ends")
-    return subcircuits, top
+    return subcircuits, top, params
 
 
-def flatten(subcircuits, instances, prefix="", nets=None):
-    """Every MOS as (path, polarity, drain, gate, source), with nets named as ngspice names them."""
+def param(params, name):
+    """A numeric .param of the deck; a missing one or an expression is an error."""
+    if name not in params:
+        raise ValueError(f"run.sp: no .param {name}")
+    try:
+        return spice_number(params[name])
+    except ValueError:
+        raise ValueError(f"run.sp: .param {name} = {params[name]} is not a number") from None
+
+
+def flatten(subcircuits, instances, prefix="", nets=None, ports=None):
+    """Every MOS as a Device, with nets named as ngspice names them. When ports is a dict, it
+    gains the net on each port of every subcircuit instance, by instance path."""
     nets = nets or {}
     devices = []
     for tokens in instances:
@@ -98,34 +127,41 @@ def flatten(subcircuits, instances, prefix="", nets=None):
         kind = MOS.match(model)
         if kind:
             if len(resolved) != 4:
-                raise ValueError(f"{path}: a MOS needs four nodes, not {len(resolved)}")
-            devices.append((path, kind.group(1), *resolved[:3]))
+                raise ValueError(f"{path}: a MOS needs drain, gate, source and bulk, not {len(resolved)} nodes")
+            devices.append(Device(path, kind.group(1), *resolved))
         elif model in subcircuits:
-            ports, body = subcircuits[model]
-            if len(ports) != len(resolved):
-                raise ValueError(f"{path}: {len(resolved)} nodes for the {len(ports)} ports of {model}")
-            devices += flatten(subcircuits, body, path + ".", dict(zip(ports, resolved)))
+            body_ports, body = subcircuits[model]
+            if len(body_ports) != len(resolved):
+                raise ValueError(f"{path}: {len(resolved)} nodes for the {len(body_ports)} ports of {model}")
+            mapping = dict(zip(body_ports, resolved))
+            if ports is not None:
+                ports[path] = mapping
+            devices += flatten(subcircuits, body, path + ".", mapping, ports)
         elif model not in PASSIVES and name[0] == "x":
             raise ValueError(f"{path}: unknown subcircuit {model}")
     return devices
 
 
-def group_of(path, drain, gate, source):
+def group_of(device):
     """The device group of one MOS, by instance path and, inside the core, by its nets.
 
-    The drawn core is extracted flat with renumbered devices, so its devices are told apart by
-    their nets: a trim pin on the gate with a rail on a diffusion is a steering inverter, and a
-    device on a trim pin or a trim DAC net is part of the DAC.
+    The drawn core is extracted flat with renumbered devices and nets named after the schematic's
+    (xtrim_group4 for xtrim.group4), so its devices are told apart by their nets: a trim pin on
+    the gate with a rail on a diffusion is a bit inverter, and a device on a trim pin or on a net
+    of the trim DAC is part of the DAC, whatever the polarity of its switches.
     """
+    path, _, drain, gate, source, _ = device
     if any(fnmatch(path, pattern) for pattern in SKIPPED):
         return None
     for group, pattern in BY_PATH:
         if fnmatch(path, pattern):
             return group
-    if path.startswith(CORE):
+    if path.startswith(CORE + "."):
         if gate in TRIM_PINS and {drain, source} & RAILS:
             return "trim_inverters"
-        if gate in TRIM_PINS or ".xtrim." in path or any("xtrim" in net for net in (drain, gate, source)):
+        local = [net[len(CORE) + 1:] for net in (drain, gate, source) if net.startswith(CORE + ".")]
+        if (gate in TRIM_PINS or path.startswith(CORE + ".xtrim.")
+                or any(net.startswith("xtrim") for net in local)):
             return "trim_dac"
         return "ota"
     raise ValueError(f"{path}: belongs to no device group")
@@ -159,51 +195,212 @@ def read_raw(path):
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path.name}: NaN or infinite values")
-    return dict(zip(names, table.T))
+    vectors = dict(zip(names, table.T))
+    if "time" not in vectors:
+        raise ValueError(f"{path.name}: no time vector")
+    if np.any(np.diff(vectors["time"]) <= 0):
+        raise ValueError(f"{path.name}: time does not rise")
+    return vectors
 
 
-def peaks(vectors, polarity, drain, gate, source):
-    """Peak |vgs|, |vgd| and |vds| of one MOS. The source is the lower diffusion of an NMOS and
-    the higher of a PMOS at each instant, since a switch's diffusions trade roles."""
-    def voltage(net):
-        if net == "0":
-            return np.zeros_like(vectors["time"])
-        try:
-            return vectors[f"v({net})"]
-        except KeyError:
-            raise ValueError(f"no vector for net {net}") from None
+def voltage(vectors, net):
+    if net == "0":
+        return np.zeros_like(vectors["time"])
+    try:
+        return vectors[f"v({net})"]
+    except KeyError:
+        raise ValueError(f"no vector for net {net}") from None
 
-    vd, vg, vs = voltage(drain), voltage(gate), voltage(source)
+
+def at(vectors, net, time):
+    times = vectors["time"]
+    if not times[0] <= time <= times[-1]:
+        raise ValueError(f"{time * 1e6:.3f} us lies outside the run")
+    return float(np.interp(time, times, voltage(vectors, net)))
+
+
+# WAVEFORM MEASURES
+# Waveforms are taken as straight between the simulator's time points.
+
+def runs_above(times, values, level):
+    """Intervals over which values stay at or above level, as start and end times and the index
+    ranges of the points inside."""
+    above = values >= level
+    steps = np.diff(above.astype(np.int8))
+    first = np.flatnonzero(steps == 1) + 1
+    last = np.flatnonzero(steps == -1)
+    if above[0]:
+        first = np.r_[0, first]
+    if above[-1]:
+        last = np.r_[last, len(values) - 1]
+
+    start = times[first].astype(float)
+    inner = first > 0
+    index = first[inner]
+    start[inner] = times[index - 1] + (level - values[index - 1]) / (values[index] - values[index - 1]) \
+        * (times[index] - times[index - 1])
+    end = times[last].astype(float)
+    inner = last < len(values) - 1
+    index = last[inner]
+    end[inner] = times[index] + (values[index] - level) / (values[index] - values[index + 1]) \
+        * (times[index + 1] - times[index])
+    return start, end, first, last
+
+
+def held_peak(times, values, width=HOLD):
+    """The highest level that values hold for at least width without a break, which is the peak
+    after a running minimum over width, with the start of that stretch."""
+    if times[-1] - times[0] < width:
+        raise ValueError(f"the run is shorter than {width * 1e9:g} ns")
+    low, high = float(values.min()), float(values.max())
+    for _ in range(60):
+        if high - low < 1e-9:
+            break
+        middle = (low + high) / 2
+        start, end, _, _ = runs_above(times, values, middle)
+        if len(start) and np.max(end - start) >= width:
+            low = middle
+        else:
+            high = middle
+    start, end, _, _ = runs_above(times, values, low)
+    return low, float(start[np.argmax(end - start)])
+
+
+def stresses(vectors, device):
+    """Gate-source, gate-drain and drain-source magnitudes of a MOS over time, and its drive past
+    zero in its own polarity. The source is the lower diffusion of an NMOS and the higher of a
+    PMOS at each instant, since a switch's diffusions trade roles."""
+    vd, vg, vs = (voltage(vectors, net) for net in (device.drain, device.gate, device.source))
     low, high = np.minimum(vd, vs), np.maximum(vd, vs)
-    vsource, vdrain = (low, high) if polarity == "n" else (high, low)
-    return (float(np.max(np.abs(vg - vsource))), float(np.max(np.abs(vg - vdrain))),
-            float(np.max(np.abs(vd - vs))))
+    if device.polarity == "n":
+        vsource, vdrain, drive = low, high, vg - low
+    else:
+        vsource, vdrain, drive = high, low, high - vg
+    return {"gate-source": np.abs(vg - vsource), "gate-drain": np.abs(vg - vdrain),
+            "drain-source": high - low, "drive": drive}
+
+
+def tdn_net(devices, ports):
+    """The OTA's first-stage output: its tdn port in the schematic, the label tdn in the drawn core."""
+    if OTA in ports and "tdn" in ports[OTA]:
+        return ports[OTA]["tdn"]
+    label = f"{CORE}.tdn"
+    if any(label in (device.drain, device.gate, device.source) for device in devices):
+        return label
+    raise ValueError("tdn found neither as a port of the OTA nor as a net of the core")
+
+
+def image_lag(vectors, params, ports, row, after):
+    """Change of the held output from a dark read to a later one, over the gain, and the channel's
+    own share of it once the change of the column difference (the pixel's reset lag) is taken out,
+    both in mV at the column."""
+    t_row, t_phr, t_phs, t_hold = (param(params, name) for name in ("t_row", "t_phr", "t_phs", "t_hold"))
+    out, col = ports[CHANNEL]["out"], ports[CHANNEL]["col"]
+
+    def read(index):
+        start = index * t_row
+        difference = at(vectors, col, start + t_phs - 20e-9) - at(vectors, col, start + t_phr - 20e-9)
+        return at(vectors, out, start + t_hold), difference
+
+    out_dark, difference_dark = read(row)
+    out_after, difference_after = read(after)
+    lag = 1000 * (out_after - out_dark) / GAIN
+    return lag, lag + 1000 * (difference_after - difference_dark)
 
 
 def main(folder):
-    subcircuits, top = read_netlist(folder)
-    devices = flatten(subcircuits, top)
+    subcircuits, top, params = read_netlist(folder)
+    ports = {}
+    devices = flatten(subcircuits, top, ports=ports)
     vectors = read_raw(folder / "stress.raw")
-    if "time" not in vectors:
-        raise ValueError("stress.raw: no time vector")
+    times = vectors["time"]
+    for name in (CHANNEL, CORE):
+        if name not in ports:
+            raise ValueError(f"no instance {name} in the netlist")
 
+    # DEVICE VOLTAGES
     worst = {}
-    for path, polarity, drain, gate, source in devices:
-        group = group_of(path, drain, gate, source)
+    judged = []
+    for device in devices:
+        group = group_of(device)
         if group is None:
             continue
-        values = peaks(vectors, polarity, drain, gate, source)
-        nets = f"gate {gate}, diffusions {drain} and {source}"
+        waves = stresses(vectors, device)
+        judged.append((device, waves))
+        nets = f"gate {device.gate}, diffusions {device.drain} and {device.source}"
         entry = worst.setdefault(group, [(0.0, "", "")] * 3)
-        for index, value in enumerate(values):
+        for index, kind in enumerate(("gate-source", "gate-drain", "drain-source")):
+            value = float(np.max(waves[kind]))
             if value > entry[index][0] or not entry[index][1]:
-                entry[index] = (value, path, nets)
+                entry[index] = (value, device.path, nets)
 
     missing = [group for group in GROUPS if group not in worst]
     if missing:
         raise ValueError(f"no devices in {', '.join(missing)}")
 
-    # FIGURES
+    # GATE RATING
+    # Each device's held peak is worked out only while its raw peak could still beat the worst.
+    candidates = sorted(((float(np.max(waves[kind])), device, kind, waves[kind])
+                         for device, waves in judged for kind in ("gate-source", "gate-drain")),
+                        key=lambda item: -item[0])
+    held = (-np.inf, None, "", 0.0)
+    for peak, device, kind, wave in candidates:
+        if peak <= held[0]:
+            break
+        level, start = held_peak(times, wave)
+        if level > held[0]:
+            held = (level, device, kind, start)
+    level, device, kind, start = held
+    # Given to 1 mV, because at reltol = 1e-4 a node near 3.3 V is only known to 0.33 mV, and a
+    # gate on vclk = 3.3 V would otherwise read over the rating by solver noise.
+    print(f"vgate_max_v = {level:.3f}")
+    print(f"  held {HOLD * 1e9:g} ns at {device.path}, {kind}, from {start * 1e6:.4f} us")
+
+    print(f"vgate_peak_v = {candidates[0][0]:.4f}")
+    edges = {}
+    for peak, device, kind, wave in candidates:
+        if peak <= RATING:
+            break
+        start, end, first, last = runs_above(times, wave, RATING)
+        for begin_time, end_time, begin, stop in zip(start, end, first, last):
+            if end_time - begin_time < HOLD:
+                edge = (float(wave[begin:stop + 1].max()), kind, end_time - begin_time, begin_time)
+                count = edges.get(device.path, (None, 0))[1] + 1
+                edges[device.path] = (max(edge, edges.get(device.path, (edge, 0))[0]), count)
+    print(f"  above {RATING} V gate-source or gate-drain for less than {HOLD * 1e9:g} ns, not judged:")
+    for path, ((peak, kind, width, start), count) in edges.items():
+        print(f"  edge at {path}, {kind} {peak:.4f} V for {width * 1e9:.2f} ns from {start * 1e6:.4f} us"
+              f" (edges: {count})")
+
+    # DRAIN RATING
+    # A device counts when its drain-source is above the rating while it is on, for HOLD at least.
+    on_count = 0
+    for device, waves in judged:
+        drain = waves["drain-source"]
+        if np.max(drain) <= RATING:
+            continue
+        both = np.minimum(drain - RATING, waves["drive"] - ON)
+        start, end, _, _ = runs_above(times, both, 0.0)
+        longest = float(np.max(end - start)) if len(start) else 0.0
+        on_count += longest >= HOLD
+        print(f"  drain-source above {RATING} V at {device.path}, peak {np.max(drain):.4f} V at "
+              f"{times[np.argmax(drain)] * 1e6:.4f} us, on for {longest * 1e9:.2f} ns of it")
+    print(f"vds_on_count = {on_count}")
+
+    # OTA HEADROOM
+    tdn = tdn_net(devices, ports)
+    headroom = voltage(vectors, ports[CORE]["vdda"]) - voltage(vectors, tdn)
+    print(f"tdn_headroom_min_v = {np.min(headroom):.4f}")
+    print(f"  {tdn} comes closest to vdda at {times[np.argmin(headroom)] * 1e6:.4f} us")
+
+    # IMAGE LAG
+    dark = param(params, "row_dark")
+    for read in ("full", "saturated"):
+        lag, channel = image_lag(vectors, params, ports, int(dark), int(param(params, f"row_{read}_lag")))
+        print(f"lag_{read}_mv = {lag:.3f}")
+        print(f"lag_{read}_channel_mv = {channel:.3f}")
+
+    # PEAKS BY GROUP
     # the worst device of each figure is printed on a line of its own, without an equals sign
     for index, kind in enumerate(("vgs", "vgd", "vds")):
         for group in GROUPS:

@@ -7,26 +7,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from measure import netlist_lines  # noqa: E402
+from measure import netlist_lines, spice_number  # noqa: E402
 
 # HV MOS model range in um, from the header of the kit's sg13g2_moshv_parm.lib
 LENGTH_RANGE = {"sg13_hv_nmos": (0.45, 10.0), "sg13_hv_pmos": (0.40, 10.0)}
 FINGER_RANGE = (0.3, 10.0)
 SLACK = 1e-9  # relative, so that a value typed exactly at a limit passes
-
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
-
-
-def spice_number(text):
-    """Value of a SPICE number such as 0.45u, 450n, 2e-6 or 10um; ValueError on anything else."""
-    match = NUMBER.fullmatch(text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    mantissa, scale = match.groups()
-    return float(mantissa) * SCALES.get(scale, 1.0)
-
 
 def mos_devices(text):
     """HV MOS instances of a netlist as (line number, name, model, parameters)."""

@@ -34,7 +34,11 @@ sys.stdout.write(run["out"])
 sys.exit(run.get("code", 0))
 """
 
-RESET_GOOD = "PASS reset_async\nreset_unknowns = 0\n6 passed, 0 failed\n"
+RESET_GOOD = "PASS reset_async\nreset_unknowns = 0\nfailures = 0\n7 passed, 0 failed\n"
+
+
+def reset_output(unknowns, failures):
+    return f"FAIL reset_async: code=0\nreset_unknowns = {unknowns}\nfailures = {failures}\n"
 
 
 def bench_output(failures):
@@ -98,12 +102,11 @@ class LogicBenchTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout.splitlines(), ["failures = 0", "reset_unknowns = 0"])
 
-    # the failures of every parameter case add up, whichever case holds them
+    # the failures of every parameter case and of the reset testbench add up, whichever holds them
     def test_known_counts(self):
-        for ideal, bowed in ((3, 0), (0, 3), (1, 2)):
-            with self.subTest(ideal=ideal, bowed=bowed):
-                reset = "FAIL reset_async: 2 unknown outputs\nreset_unknowns = 2\n0 passed, 1 failed\n"
-                result = self.run_logic(runs(bench_output(ideal), bench_output(bowed), reset))
+        for ideal, bowed, reset in ((3, 0, 0), (0, 3, 0), (1, 2, 0), (0, 0, 3), (1, 0, 2)):
+            with self.subTest(ideal=ideal, bowed=bowed, reset=reset):
+                result = self.run_logic(runs(bench_output(ideal), bench_output(bowed), reset_output(2, reset)))
                 self.assertEqual(result.returncode, 0, result.stderr)
                 self.assertEqual(figures(result.stdout), {"failures": 3, "reset_unknowns": 2})
 
@@ -112,15 +115,19 @@ class LogicBenchTest(unittest.TestCase):
         for text in ("two", "-1", "1.5", "", "3 4"):
             with self.subTest(text=text):
                 self.assert_fails(self.run_logic(runs(bowed=f"failures = {text}\n")))
-        self.assert_fails(self.run_logic(runs(reset="reset_unknowns = x\n")))
+        self.assert_fails(self.run_logic(runs(reset="reset_unknowns = x\nfailures = 0\n")))
+        self.assert_fails(self.run_logic(runs(reset="reset_unknowns = 0\nfailures = -1\n")))
 
     def test_missing_line(self):
         self.assert_fails(self.run_logic(runs(ideal="calibration: r8 -45760\n")))
         self.assert_fails(self.run_logic(runs(reset="PASS reset_async\n1 passed, 0 failed\n")))
+        self.assert_fails(self.run_logic(runs(reset="reset_unknowns = 0\n1 passed, 0 failed\n")))
+        self.assert_fails(self.run_logic(runs(reset="failures = 0\n1 passed, 0 failed\n")))
 
     def test_repeated_line(self):
         self.assert_fails(self.run_logic(runs(ideal=bench_output(0) + "failures = 0\n")))
         self.assert_fails(self.run_logic(runs(reset=RESET_GOOD + "reset_unknowns = 0\n")))
+        self.assert_fails(self.run_logic(runs(reset=RESET_GOOD + "failures = 0\n")))
 
     def test_fatal_stop(self):
         fatal = "FATAL: model/caycol_model.sv:91: caycol_model: no +model_params=FILE\n"
@@ -145,26 +152,36 @@ class LogicBenchTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures(result.stdout), {"failures": 0, "reset_unknowns": 0})
 
-    # The planted clamp passes out-of-range parts, which the range cases of the bench must count.
-    def test_clamp_fault(self):
+    def run_planted(self, patch):
+        """The logic bench on a copy of the tree with a deliberate bug applied."""
         with tempfile.TemporaryDirectory() as name:
             copy = pathlib.Path(name) / "tree"
             for folder in ("rtl", "tb", "model", "scripts"):
                 shutil.copytree(ROOT / folder, copy / folder)
-            for pattern in ("tests/cases/trim_*.params", "tests/logic/trim_reset_tb.sv",
-                            "tests/faults/trim_clamp.patch"):
+            for pattern in ("tests/cases/trim_*.params", "tests/logic/trim_reset_tb.sv", patch):
                 for path in ROOT.glob(pattern):
                     target = copy / path.relative_to(ROOT)
                     target.parent.mkdir(parents=True, exist_ok=True)
                     shutil.copy(path, target)
-            subprocess.run(["git", "apply", "tests/faults/trim_clamp.patch"], cwd=copy, check=True)
+            subprocess.run(["git", "apply", patch], cwd=copy, check=True)
             work = copy / "work"
             work.mkdir()
             result = subprocess.run([sys.executable, "scripts/logic.py"], cwd=copy,
                                     env=dict(os.environ, SIGNOFF_DIR=str(work)),
                                     capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
-        values = figures(result.stdout)
+        return figures(result.stdout)
+
+    # The planted clamp passes out-of-range parts, which the range cases of the bench must count.
+    def test_clamp_fault(self):
+        values = self.run_planted("tests/faults/trim_clamp.patch")
+        self.assertGreater(values["failures"], 0)
+        self.assertEqual(values["reset_unknowns"], 0)
+
+    # An engine that resets to code 0 leaves every output known, so only the reset testbench's
+    # own failures, added into the bench's, can catch it.
+    def test_reset_code_zero(self):
+        values = self.run_planted("tests/logic/reset_code_zero.patch")
         self.assertGreater(values["failures"], 0)
         self.assertEqual(values["reset_unknowns"], 0)
 

@@ -1,9 +1,11 @@
 import math
+import os
 import pathlib
 import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -12,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
+STAGE = ROOT / "tests" / "cases" / "model_cds_stage.spice"
 ROW_NS = 8000
 
 
@@ -50,13 +53,14 @@ class ModelTest(unittest.TestCase):
     def tearDownClass(cls):
         cls.work.cleanup()
 
-    def play(self, text, rows, code=16, vref=2.5):
+    def play(self, text, rows, code=16, vref=2.5, wave=None):
         params = self.folder / "case.params"
         params.write_text(text)
         record = self.folder / "case.rec"
         record.write_text("\n".join(line for row in rows for line in row) + "\n")
+        extra = [f"+wave={wave}"] if wave else []
         result = subprocess.run(["vvp", "-n", str(self.binary), f"+model_params={params}",
-                                 f"+record={record}", f"+vref={vref}", f"+code={code}"],
+                                 f"+record={record}", f"+vref={vref}", f"+code={code}"] + extra,
                                 capture_output=True, text=True)
         return result, model_bench.measures(result.stdout, "playback")
 
@@ -112,6 +116,22 @@ class ModelTest(unittest.TestCase):
 
     def test_unknown_key_fails(self):
         self.assert_refused(parameters() + "vos_32 = 0\n")
+
+    # WAVEFORM
+    def test_wave_holds_the_output_every_nanosecond(self):
+        wave = self.folder / "case.wave"
+        result, values = self.play(parameters(), [row_record(0, 1.3, 1.3)], wave=wave)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        time, out = model_bench.read_wave(wave)
+        self.assertAlmostEqual(time[1] - time[0], 1e-9, places=15)
+        self.assertAlmostEqual(time[0], 0.5e-9, places=15)
+        self.assertAlmostEqual(float(np.interp(7.5e-6, time, out)), values["held_1"], places=6)
+
+    def test_unwritable_wave_fails(self):
+        result, values = self.play(parameters(), [row_record(0, 1.3, 1.3)],
+                                   wave=self.folder / "none" / "case.wave")
+        self.assertTrue(result.returncode != 0 or "FATAL" in result.stdout + result.stderr)
+        self.assertNotIn("held_1", values)
 
     def test_missing_file_fails(self):
         result = subprocess.run(["vvp", "-n", str(self.binary), f"+model_params={self.folder / 'none'}",
@@ -192,6 +212,123 @@ class FitTest(unittest.TestCase):
         self.assertEqual(lines[2], "1250.0000 2.250000000 0 1 1")
         with self.assertRaises(model_bench.BenchError):
             model_bench.record(time, time, time, time, 3.3, [5.0])
+
+    def test_fit_deck_of_one_row(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}):
+            deck = model_bench.fit_deck(rows=1)
+        self.assertIn("tran 2n 16.0u", deck)
+        self.assertIn("meas tran amplified_1 ", deck)
+        self.assertNotIn("_2 find", deck)
+
+    def test_reset_step(self):
+        self.assertAlmostEqual(model_bench.reset_step({"relax_1": 2.503, "amplified_1": 2.493}), -0.010,
+                               places=12)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.reset_step({"relax_1": 2.503})
+
+
+class HeldOutTest(unittest.TestCase):
+
+    def test_heldout_deck_codes_and_light(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}):
+            deck = model_bench.heldout_deck(2.25)
+        self.assertIn(".param iph=2.25\n", deck)
+        self.assertIn("trim_steps c1=16 c2=31 c3=31 c4=31", deck)
+        self.assertIn("vlight light 0 pwl(0 0 {0*t_row+t_light} 0 {0*t_row+t_light+edge_light} 1", deck)
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}):
+            deck = model_bench.read_deck()
+        self.assertIn("trim_steps c1=16 c2=16 c3=16 c4=16", deck)
+        self.assertIn("vlight light 0 pwl(0 0 {1*t_row+t_light} 0 {1*t_row+t_light+edge_light} 1", deck)
+
+    # the worse of two unequal errors, in either order, at a quarter of the output difference
+    def test_column_errors(self):
+        errors = model_bench.column_errors_mv([(2.5004, 2.5), (1.0, 1.0008)])
+        self.assertAlmostEqual(errors[0], 0.1, places=9)
+        self.assertAlmostEqual(errors[1], 0.2, places=9)
+        self.assertAlmostEqual(max(model_bench.column_errors_mv([(1.0, 1.0008), (2.5004, 2.5)])), 0.2,
+                               places=9)
+
+    def test_settling_over_the_read_window(self):
+        # 2 V falling with a 100 ns time constant from the rst edge: 100 ns x ln(1000) into 2 mV
+        time = np.arange(0, 24e-6, 1e-9)
+        start = 18.205e-6
+        out = np.where(time < start, 2.5, 0.5 + 2.0 * np.exp(-(time - start) / 100e-9))
+        self.assertAlmostEqual(model_bench.full_read_settling(time, out), 0.1 * math.log(1000), delta=0.002)
+        out = np.where(time < start, 2.5, 0.5 + 2.0 * np.exp(-(time - start) / 200e-9))
+        self.assertAlmostEqual(model_bench.full_read_settling(time, out), 0.2 * math.log(1000), delta=0.002)
+
+    def test_read_wave_refuses_bad_files(self):
+        with tempfile.TemporaryDirectory() as name:
+            path = pathlib.Path(name) / "wave.txt"
+            with self.assertRaises(ValueError):
+                model_bench.read_wave(path)
+            path.write_text("0.5 2.5\n1.5 x\n2.5 2.5\n")
+            with self.assertRaises(ValueError):
+                model_bench.read_wave(path)
+            path.write_text("0.5 2.5\n1.5 nan\n2.5 2.5\n")
+            with self.assertRaises(ValueError):
+                model_bench.read_wave(path)
+            path.write_text("0.5 2.5\n")
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.read_wave(path)
+
+    def test_unknown_arguments_fail(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.main(["fits"])
+
+
+class SwitchChargeTest(unittest.TestCase):
+
+    def setUp(self):
+        patcher = mock.patch.dict(os.environ, {"SIGNOFF_HEADER": "header.spice"})
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    def test_sizes_and_bulks_are_read(self):
+        devices = model_bench.stage_devices(STAGE.read_text())
+        self.assertEqual(devices["xsrst_p"], (["inn", "phr_b", "out", "vclk"], "sg13_hv_pmos w=5.0u l=0.4u"))
+        self.assertEqual(devices["xsrst_n"][1], "sg13_hv_nmos w=0.75u l=0.6u")
+        self.assertEqual(devices["xdummy"], (["inn", "phr_t", "inn", "vdda"], "sg13_hv_pmos w=0.96u l=0.5u"))
+        self.assertEqual(devices["xcf"], (["inn", "out"], "cap_cmim w=12.88u l=12.88u"))
+
+    def test_missing_device_fails(self):
+        for name in ("xsrst_n", "xdummy", "xcf"):
+            with self.subTest(name=name):
+                text = "\n".join(line for line in STAGE.read_text().splitlines()
+                                 if not line.startswith((name, "+")))
+                with self.assertRaises(model_bench.BenchError):
+                    model_bench.stage_devices(text)
+
+    def test_deck_takes_each_gate_from_its_phase(self):
+        text = STAGE.read_text()
+        deck = model_bench.charge_deck(model_bench.stage_devices(text))
+        self.assertIn("vgate_xsrst_p gate_xsrst_p 0 pwl(0 0 10n 0 {10e-9+edge_clk} {vclk})", deck)
+        self.assertIn("vgate_xdummy gate_xdummy 0 pwl(0 {vclk} 10n {vclk} {10e-9+edge_clk} 0)", deck)
+        self.assertIn("xdummy a_xdummy gate_xdummy b_xdummy vdda sg13_hv_pmos w=0.96u l=0.5u", deck)
+        self.assertIn("xsrst_n a_xsrst_n gate_xsrst_n b_xsrst_n 0 sg13_hv_nmos", deck)
+        # a dummy wired to the wrong phase must not change the run that its step is judged by
+        wrong = text.replace("xdummy inn phr_t inn", "xdummy inn phr_b inn")
+        self.assertEqual(model_bench.charge_deck(model_bench.stage_devices(wrong)), deck)
+
+    def test_unknown_bulk_fails(self):
+        text = STAGE.read_text().replace("out vclk sg13_hv_pmos", "out vpix sg13_hv_pmos")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.charge_deck(model_bench.stage_devices(text))
+
+    # 16 fC from the S_rst halves, 4 fC taken up by the dummy, Cf 250 fF: a share of 0.4 puts
+    # 2.4 fC on the island and steps out by -9.6 mV
+    def test_share_known_answer(self):
+        charges = {"q_xsrst_p": 17e-15, "q_xsrst_n": -1e-15, "q_xdummy": -4e-15, "cf": 250e-15}
+        self.assertAlmostEqual(model_bench.srst_share(-9.6e-3, charges), 0.4, places=9)
+        self.assertAlmostEqual(model_bench.srst_share(9.6e-3, charges), 0.1, places=9)
+        self.assertAlmostEqual(model_bench.srst_share(-4.8e-3, dict(charges, cf=500e-15)), 0.4, places=9)
+
+    def test_share_refuses_bad_charges(self):
+        charges = {"q_xsrst_p": 17e-15, "q_xsrst_n": -1e-15, "q_xdummy": -4e-15, "cf": 250e-15}
+        for change in ({"cf": 0.0}, {"cf": -250e-15}, {"q_xsrst_p": 1e-15}):
+            with self.subTest(change=change):
+                with self.assertRaises(model_bench.BenchError):
+                    model_bench.srst_share(-9.6e-3, dict(charges, **change))
 
 
 if __name__ == "__main__":

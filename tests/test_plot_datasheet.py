@@ -87,6 +87,23 @@ class LoopGainTest(RunFolders):
         self.assertAlmostEqual(f_amp / 1e3, 316.228, places=2)
         self.assertAlmostEqual(margin_amp, 85.0, places=3)
 
+    # the amplify loop is drawn from 300 kHz only, the reset loop over the whole sweep
+    def test_drawn_points(self):
+        frequency = np.array([1e3, 1e5, 2.9e5, 3e5, 1e6])
+        self.assertEqual(plot_datasheet.drawn("amplify", frequency).tolist(),
+                         [False, False, False, True, True])
+        self.assertTrue(plot_datasheet.drawn("reset", frequency).all())
+
+    def test_amplify_crossing_below_the_drawn_range_fails(self):
+        folder = self.run_folder("stab", "tt", {"plot_loop_gain.dat": "loop_gain.dat"})
+        frequency, (mag_reset, phase_reset, mag_amp, phase_amp) = plot_datasheet.read_wrdata(
+            folder / "loop_gain.dat", 4)
+        lowered = mag_amp - 10  # 0 dB at 100 kHz
+        rows = np.column_stack([frequency, mag_reset, frequency, phase_reset, frequency, lowered,
+                                frequency, phase_amp])
+        np.savetxt(folder / "loop_gain.dat", rows)
+        self.assert_no_image(["loop-gain", folder])
+
     def test_no_crossing(self):
         frequency = np.array([1e3, 1e4, 1e5])
         with self.assertRaises(ValueError):

@@ -70,6 +70,25 @@ run_bench() {
 run_bench trim_engine_tb tests/logic/trim_engine_tb.sv
 run_bench trim_reset_tb tests/logic/trim_reset_tb.sv
 
+# PLANTED RESET CODE
+# trim_engine patched to reset its code to 0 must fail the reset testbench.
+planted="$work/reset_code_zero"
+mkdir -p "$planted/rtl"
+cp rtl/trim_engine.sv "$planted/rtl/"
+if ! patch -s -d "$planted" -p1 <tests/logic/reset_code_zero.patch >"$work/reset_code_zero.patch.log" 2>&1; then
+  fail reset_code_zero_caught "the patch does not apply: $(tr '\n' ' ' <"$work/reset_code_zero.patch.log")"
+elif ! iverilog -g2012 -o "$planted/tb.vvp" "$planted/rtl/trim_engine.sv" tests/logic/trim_reset_tb.sv \
+    >"$planted/compile.log" 2>&1; then
+  fail reset_code_zero_caught "does not compile: $(tr '\n' ' ' <"$planted/compile.log")"
+else
+  counted="$(vvp -n "$planted/tb.vvp" 2>&1 | sed -nE 's/^failures = ([0-9]+)$/\1/p')"
+  if [[ -n "$counted" && "$counted" -gt 0 ]]; then
+    pass reset_code_zero_caught
+  else
+    fail reset_code_zero_caught "the reset testbench counts ${counted:-no} failures"
+  fi
+fi
+
 # TESTER SEQUENCE
 tester="$work/trim_tester.vvp"
 cases=tests/cases/trim_tester_cases.txt

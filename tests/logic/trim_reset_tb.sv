@@ -15,7 +15,9 @@ module trim_reset_tb;
 
   int passed = 0;
   int failed = 0;
-  logic [5:0] unknown_seen = '0;  // outputs found unknown at any reset check
+  int unknown_values = 0;  // outputs found unknown, summed over every clock edge and reset check
+  int edges = 0;
+  bit watching = 1'b0;
 
   trim_engine #(.LSB_UV(5720)) engine (.*);
 
@@ -31,8 +33,8 @@ module trim_reset_tb;
     logic [5:0] unknown;
     int         unknowns;
     unknown = unknown_outputs();
-    unknown_seen |= unknown;
     unknowns = $countones(unknown);
+    unknown_values += unknowns;
     if (unknowns != 0) begin
       $display("FAIL %s: %0d unknown outputs busy=%b done=%b fail=%b reason=%b code=%b milli=%b",
                name, unknowns, busy, done, fail, reason, code, unclamped_milli);
@@ -47,6 +49,21 @@ module trim_reset_tb;
       passed++;
     end
   endtask
+
+  // EVERY EDGE
+  // From the first assertion of reset on, each output must be known at both edges of clk. A
+  // value written at a rising edge is seen at the falling edge that follows it.
+  initial begin
+    @(negedge rst_n);
+    watching = 1'b1;
+  end
+
+  always @(posedge clk or negedge clk) begin
+    if (watching) begin
+      edges++;
+      unknown_values += $countones(unknown_outputs());
+    end
+  end
 
   task automatic run_reading(output logic finished);
     @(posedge clk);
@@ -112,7 +129,16 @@ module trim_reset_tb;
       failed++;
     end
 
-    $display("reset_unknowns = %0d", $countones(unknown_seen));
+    // SUMMARY
+    if (unknown_values == 0 && edges > 0) begin
+      $display("PASS known_at_every_edge");
+      passed++;
+    end else begin
+      $display("FAIL known_at_every_edge: %0d unknown output values over %0d clock edges", unknown_values, edges);
+      failed++;
+    end
+    $display("reset_unknowns = %0d", unknown_values);
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
   end

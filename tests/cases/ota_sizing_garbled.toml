@@ -1,0 +1,3 @@
+name = "garbled"
+vdd = 2.5
+slew_rate = 10e6 V/us

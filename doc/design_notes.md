@@ -254,3 +254,130 @@ the fit sums, the checks and a shift-subtract divider that makes one quotient bi
 129 flip-flops and 948 cells under the same yosys script. The flow's synthesis maps for speed by
 default and gave 1,591 cells. Mapped for area, it gives 1,203, and 1,363 after placement, clock
 tree and hold repair, with 0.307 and 0.100 ns of slack at 20 ns (flow bench).
+
+## Trim DAC imbalance at the mid code set the common mode
+
+With cascodes on the pair and the tail's cascode removed, CMRR was 84.4 dB at tt and an ideal
+tail lowered it to 83.3 dB (OTA bench, schematic). A copy with the trim DAC replaced by two equal
+ideal sinks read 93.5 dB, and 101.2 dB with an ideal tail as well. At code 16 the DAC put 16 units
+on tdn and 15 on tdp, so the pair halves ran one unit apart, and that imbalance, not the tail,
+set the common-mode gain. One unit now always feeds sump (xunits_mid), so code k puts 32 - k units
+on tdp and k on tdn and the halves are equal at code 16. The range runs 16 steps below the mid
+code and 15 above it.
+
+## Pair cascodes on a fixed gate
+
+The pair cascodes take their gates from vgdeg, which follows the tail. A trial copy with the gates
+held at vgdeg's DC level read 52.3 dB of CMRR against 84.4 dB (OTA bench, tt, schematic), because
+the pair's drains then stay put while its sources follow the input, and the pair's drain-source
+voltage moves with the common mode. The gates stay on vgdeg.
+
+## Pair squeezed by its cascodes at 85 C
+
+The first pair cascodes (8/1 um in two fingers) left the pair 0.134 V of drain-source at ss_hot,
+and Gm fell from 78.6 to 69.8 uS at ss_hot_bcs (OTA bench, schematic). At 20/1 um in four fingers
+the cascodes run closer to weak inversion, the pair's drains sit about 0.1 V higher and Gm is
+77.3 uS there and 96.3 uS at tt. The cascodes keep 0.35 V of drain-source at ss_cold.
+
+## Larger S_rst moved the dark level
+
+S_rst's PMOS went from 5.0/0.4 to 7.0/0.5 um (rated length, and 12% more width for the body
+effect of its well on vdda). With the 0.96 um dummy the dark level sat -5.4 mV from zero offset at
+the column at tt and the span above the mid code fell to 12.9 mV at ff_cold (trim bench,
+schematic). The dark level moves by about 4.1 mV per um of dummy width, so the dummy is now 2.5 um,
+which gives +1.0 mV and spans of 19.8 and 20.4 mV at ff_cold (trim bench, schematic).
+
+## Common-mode and ground rejection against the tail
+
+The tail must set CMRR and ground rejection. The OTA bench compares a plain schematic copy of the
+OTA with copies that have an ideal tail, an ideal feed for the degeneration diode, or the second
+stage sized to put tdn on tdp's level at tt (matched halves). Three designs were run:
+
+| attempt | design | CMRR at tt (dB) | ideal tail, CMRR / ground (dB) | matched halves (dB) |
+|---|---|---|---|---|
+| 1 | pair cascodes on vgdeg, tail without cascode at 15.6/2 um | 84.4 | -1.1 / -0.4 | |
+| 2 | attempt 1 with the mid unit in the DAC | 92.7 | +7.1 / -5.8 | |
+| 3 | attempt 2 with the second stage at 16/0.8 um (tdn within 1.3 to 8 mV of tdp) and 20/1 um pair cascodes | 100.7 | +21.9 / -11.4 | +1.2 |
+| 4 | attempt 3 with a 3.9/0.5 um tail | 83.7 | +24.7 / +6.4 | +18.4 |
+
+Attempt 3 is the design, with the pair cascodes later shortened to 20/0.5 um (Pair cascodes at
+ss_hot). In the final `signoff run signoff/caycol.toml` its CMRR is 99.7 to 101.9 dB over the five
+corners, an ideal tail raises it by 12.2 to 27.4 dB and an ideal feed moves it by under 0.2 dB, so
+the tail sets CMRR. Ground rejection is not set by the tail. In this bench a ground signal moves vssa against
+vdda and the inputs, so it is a common-mode signal plus a supply signal of opposite sign. The
+supply path alone gives 87 to 102 dB at 100 Hz (psrr_db), which is below or beside the tail's
+common-mode term, and the two partly cancel. An ideal tail removes the cancelling term and ground
+rejection falls by 11 to 12 dB. Only a tail term far below the supply term would let the tail set
+ground rejection, and attempt 4 shows that a tail short enough for that gives up 17 dB of CMRR
+and moves the first-stage balance by tens of mV over corners. The matched-halves copy moves the
+rejections by 0.7 dB at tt but by 9.3 dB at ss_hot and ss_hot_bcs, where its fixed width puts tdn
+a few mV off tdp; near 100 dB the rejection follows first-stage imbalances of a few mV. Both stay open in
+signoff/pending (ota_cmrr_source).
+
+## Driver tails past the 2 ns filter
+
+The stress bench judges a gate voltage only when it is held for 2 ns, so that edge overshoot on the
+vclk drivers is printed and not judged. With S_rst widened to 7.0/0.5 um, the old first inverter
+of phr (1.0/0.5 and 0.6/0.6 um) left phr_b 1.5 to 2.2 mV beyond its rail for over 2 ns after each
+edge, and gate-source read 3.3015 to 3.3022 V at vclk = 3.3 V (stress bench, tt and ff_cold,
+schematic). The phr drivers are now 3.0/0.5 and 1.8/0.6 um, then 3.0/0.5 and 1.5/0.6 um, and the
+phs first inverter 2.0/0.5 and 1.2/0.6 um. The tails now stay within 0.5 mV, under the 1 mV to
+which the stress bench gives its judged figure (a node near 3.3 V is known to 0.33 mV at
+reltol = 1e-4).
+
+## Column dragged below the clamp after an over-range read
+
+After a twice over-range read, out sat at 0 V and the island far above it. At the next row start
+S_rst shares their charge at once, the island falls by over 1 V, and Cs drags its bottom plate
+to -0.1 V and, through S_in, the column to 0.23 V. S_in's NMOS then held 3.40 V gate-source for
+about 6 ns and the pixel's select device 3.37 V (stress bench, tt, schematic). Two changes mend it.
+An output clamp (an NMOS follower from a vclk-gated feed, its gate one high-overdrive NMOS drop
+above vssa) holds out near 0.25 V, and the column clamp's sense device is 1.6 um long in place of
+2.6 um, which raises the clamp level from 0.43 to 0.48 V. The worst held gate voltage is now
+3.300 V at tt and ff_cold and 3.276 V at ss_hot_bcs (stress bench, extracted core). Slowing the
+closing edge of S_rst was tried first. It moved the dip later but left the select device at
+3.33 V and let phr_b, held by a 1 uA sink, be kicked below 0 V for more than 2 ns.
+
+## Output clamp window
+
+The clamp must draw under 1% of the second stage's 38.5 uA at out = 0.5 V and 85 C. A 20/1 um
+follower whose gate diode is 0.3/6 um held out at 0.27 V at ff_cold but drew 0.63 uA at 0.5 V at
+ss_hot. At 80/1 um the clamp sat at 0.36 V and drew 2.5 uA. The clamp's current falls by a decade
+for about 98 mV at 85 C, so the 2 decades between 38.5 uA and 0.385 uA need 0.2 V, and the clamp
+level moves with temperature the wrong way for a single threshold reference. The design takes
+0.3/9 um at 0.35 uA, which gives 0.23 V and 0.13 uA at ss_hot (`signoff sim signoff/caycol.toml
+out_clamp --corner ss_hot`, schematic). The second-stage PMOS then still sees up to 3.37 V
+drain-source at 3.6 V, but only while out is held at the clamp and the device is off.
+
+## The output clamp back-fed vclk
+
+A review of the clamp found that with vdda up and vclk down its vclk end becomes its source. voc,
+made from vdda, sits near 1 V, S_rst is closed by the leakers, the OTA holds out near 2.5 V, and
+the clamp passes 0.15 to 0.25 mA a column into the unpowered vclk. The clamp's drain is now fed
+from vdda through an NMOS whose gate is vclk, so the path is open while vclk is down.
+
+## Driver outputs lifted at power-up
+
+With the S_rst and dummy wells moved back to vdda (G3), the power-up bench still read 422 to
+606 mV of forward bias in the vdda-first order. The S_rst and dummy gates follow their vdda wells
+through the gate capacitance while the vclk drivers are unpowered, and lift the drivers' drains
+over their vclk wells. Three NMOS leakers (0.3/10 um, gates on vbn) now sink about 0.1 uA from
+phr_b, phr_t and phs_b, and the same order reads under 0.2 V there (power-up bench, schematic).
+
+## Trim DAC nodes lifted at power-up
+
+With the core extracted, the power-up bench found two more lifted nodes that the schematic had
+not shown. With vclk first, vbt (the DAC cascodes' gate) rose through its wiring and gate
+couplings to vclk-driven nodes and forward-biased the drain of xbt_psrc into its vdda well by 290
+to 398 mV. With vdda first, bit_b of the top bit's inverter followed the sum node through its
+switch's gate capacitance and forward-biased the inverter's drain into its vclk well by 263 to
+332 mV (power-up bench, extracted core). vbt now carries a 0.15 pF cap_cmim to vssa, and each
+bit_b a 2/2 um NMOS gate capacitance.
+
+## Pair cascodes at ss_hot
+
+A review of the OTA's headroom asked for at least 50 mV between the pair's drain-source voltage
+and its saturation voltage at 3.0 V. With 20/1 um cascodes the pair had 46 mV at ss_hot. At
+20/0.5 um the cascodes run nearer weak inversion and the pair keeps 118 mV there and 174 mV at
+ss_cold, the cascodes 93 mV at both (operating point at tt's sizes, schematic). Gm rose from 96.3
+to 99.6 uS at tt and from 77.3 to 79.8 uS at ss_hot_bcs (OTA bench).
