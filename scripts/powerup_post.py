@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from measure import run_post
-from stress_post import GAIN, at, flatten, param, read_netlist, read_raw, voltage
+from stress_post import GAIN, at, load_run, param, voltage
 
 SUBSTRATE = "0"
 ORDERS = ("vdda_first", "vclk_first")
@@ -37,14 +37,9 @@ def second_row(params):
 
 
 def main(folder):
-    subcircuits, top, params = read_netlist(folder)
-    ports = {}
-    devices = flatten(subcircuits, top, ports=ports)
-    vectors = read_raw(folder / "powerup.raw")
+    channels = tuple(f"x{copy}.xchannel" for copy in ORDERS + (STEADY,))
+    params, ports, devices, vectors = load_run(folder, "powerup.raw", channels)
     times = vectors["time"]
-    for copy in ORDERS + (STEADY,):
-        if f"x{copy}.xchannel" not in ports:
-            raise ValueError(f"no channel x{copy}.xchannel in the netlist")
 
     # FORWARD BIAS
     worst = (-np.inf, "", "", 0.0)

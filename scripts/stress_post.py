@@ -308,15 +308,21 @@ def image_lag(vectors, params, ports, row, after):
     return lag, lag + 1000 * (difference_after - difference_dark)
 
 
-def main(folder):
+def load_run(folder, raw, instances):
+    """The run's parameters, ports, devices and waveforms; each named instance must be there."""
     subcircuits, top, params = read_netlist(folder)
     ports = {}
     devices = flatten(subcircuits, top, ports=ports)
-    vectors = read_raw(folder / "stress.raw")
-    times = vectors["time"]
-    for name in (CHANNEL, CORE):
+    vectors = read_raw(folder / raw)
+    for name in instances:
         if name not in ports:
             raise ValueError(f"no instance {name} in the netlist")
+    return params, ports, devices, vectors
+
+
+def main(folder):
+    params, ports, devices, vectors = load_run(folder, "stress.raw", (CHANNEL, CORE))
+    times = vectors["time"]
 
     # DEVICE VOLTAGES
     worst = {}
