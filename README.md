@@ -223,7 +223,8 @@ cores of this machine (kit loading and extraction included).
 That is about 54 minutes of single-thread time for the channel's rows at the five corners. The
 offset bench runs at tt only, one run for each of its 20 samples, 837 seconds in all. The flow
 bench took 247 seconds on 3 threads. The whole `signoff run signoff/caycol.toml`, faults included,
-took 697 seconds of wall time. CI_TIME_SENTENCE
+took 697 seconds of wall time. The whole of .ci/run (`make test`) took 787 seconds of wall time on a
+clean clone of this design with an empty HOME, on the 8 cores of this machine.
 
 ## Repository
 
