@@ -7,8 +7,8 @@ replica of the real devices, whose drain is held at the DC level of the node thr
 1 F low-pass, so the operating point is the real one and only the small-signal output conductance
 is gone. One copy keeps the real feed behind a 0 V source (vprobe) so that its output resistance
 can be measured in place, and one runs the second stage at the width that puts tdn on tdp's level
-(matched halves). The trim DAC is copied under new subcircuit names, so the copies also run beside an
-extracted core.
+(matched halves). The trim DAC is copied under new subcircuit names, so the copies also run beside
+an extracted core.
 """
 import re
 import sys
@@ -65,14 +65,8 @@ def resize(lines, name, device, width):
 def replace(lines, name, node, devices, rail):
     out = []
     found = set()
-    for line in lines:
+    for line in rename(lines, name):
         fields = line.split()
-        if line.startswith(".subckt ota "):
-            out.append(line.replace(".subckt ota ", f".subckt {name} ", 1))
-            continue
-        if line.startswith(".ends ota"):
-            out.append(f".ends {name}")
-            continue
         if fields and fields[0] in devices:
             pins = fields[1:5]
             if node not in pins:
